@@ -1,0 +1,60 @@
+# Gavra build
+override PDK := ihp-sg13g2
+export PDK
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/gavra.toml
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := bias amp cmfb mdac comparator ladder shift_down shift_up
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/gavra_correct.vvp
+
+.PHONY: all netlist cosim venv unit adc10 adc2p5 test crossings clean
+
+all: netlist cosim venv
+
+netlist: $(NETLISTS)
+
+cosim: $(COSIM)
+
+venv: $(VENV)/done
+
+# netlist one leaf cell as a subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlisting $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; cat build/netlist/$*.log; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; exit 1; }
+
+# correction logic for the d_cosim benches
+$(COSIM): rtl/gavra_correct.sv tb/gavra_correct_cosim.sv
+	@mkdir -p $(@D)
+	@echo "compiling the correction logic for d_cosim"
+	iverilog -g2012 -o $@ $^
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
+unit: venv
+	$(PYTHON) -m unittest discover -s tests -v
+
+# one whole-converter run at the typical corner
+adc10 adc2p5: all
+	signoff sim $(CONFIG) $@ --corner tt
+	@cp build/signoff/gavra.sim.$@/spec/$@/tt/spectrum.png build/$@_spectrum.png
+	@echo "spectrum in build/$@_spectrum.png"
+
+test: all unit
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

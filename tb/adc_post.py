@@ -1,0 +1,84 @@
+# Spectrum of a whole-converter run
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import spectrum  # noqa: E402
+
+
+def read_stimulus(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+def read_codes(path, stimulus):
+    """Sample the output code in the middle of each clock period."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise spectrum.RecordError(f"{path} is not a time and code table")
+    time, level = data[:, 0], data[:, 1]
+    samples = int(stimulus["samples"])
+    period = stimulus["period_s"]
+    read_at = stimulus["cycle_start_s"] + (np.arange(samples) + stimulus["latency"] + 0.5) * period
+    if read_at[-1] > time[-1]:
+        raise spectrum.RecordError(f"run ends at {time[-1]:.4g} s, before the last code at {read_at[-1]:.4g} s")
+    index = np.searchsorted(time, read_at, side="right") - 1
+    codes = level[index]
+    if np.any(np.abs(codes - np.round(codes)) > 0.01):
+        raise spectrum.RecordError("a code was read while the output moved")
+    return np.round(codes).astype(int)
+
+
+def plot(result, codes, stimulus, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = result["power"]
+    bins = np.arange(power.size)
+    relative = 10 * np.log10(np.maximum(power, 1e-30) / power.max())
+    frequency = bins * stimulus["fs_hz"] / codes.size / 1e6
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(frequency[1:], relative[1:], marker=".", linewidth=0.8)
+    axes.set_ylim(-90, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_title(f"{codes.size} samples at {stimulus['fs_hz'] / 1e6:g} MS/s, "
+                   f"SNDR {result['sndr_db']:.1f} dB")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"reading the run in {folder}")
+    try:
+        stimulus = read_stimulus(os.path.join(folder, "stimulus.txt"))
+        codes = read_codes(os.path.join(folder, "code.txt"), stimulus)
+        first = stimulus["first_sample_s"]
+        expected_phase = np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0
+        print(f"measuring spectrum: {codes.size} samples, bin {int(stimulus['signal_bin'])}")
+        result = spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]),
+                                  -0.5, spectrum.wrap_degrees(expected_phase))
+    except (OSError, ValueError, KeyError, spectrum.RecordError) as error:
+        print(f"spectrum failed: {error}")
+        return 1
+
+    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
+    plot(result, codes, stimulus, os.path.join(folder, "spectrum.png"))
+    for name in ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg"):
+        print(f"{name} = {result[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
