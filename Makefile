@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gavra.toml
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CELLS := bias amp cmfb mdac comparator ladder shift_down shift_up
+CELLS := bias amp cmfb mdac comparator preamp ladder shift_down shift_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/gavra_correct.vvp
 
@@ -50,6 +50,10 @@ adc10 adc2p5: all
 	signoff sim $(CONFIG) $@ --corner tt
 	@cp build/signoff/gavra.sim.$@/spec/$@/tt/spectrum.png build/$@_spectrum.png
 	@echo "spectrum in build/$@_spectrum.png"
+
+# shift_up at its cold crossings, outside CI
+crossings:
+	tb/crossing/shift_up.sh
 
 test: all unit
 	@echo "open items (signoff/pending):"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed against the specification before design work started, by r
    * - 4
      - ``shift_up`` at ss or sf, -40 C, vdda = 3.6 V and vddl = 1.08 V: the pull-downs see 1.08 V near threshold while the pull-ups are strongest, so ``lph`` can keep its power-up state.
      - serious
-     - Limited pull-up current in the shifter.
+     - Long, weak pull-ups (0.5 um by 3 um) against wide pull-downs, so a pull-down carries about six times a pull-up's current at the worst crossing.
      - the ``shift_up`` crossing run (``make crossings``) and ``range_switch``
    * - 5
      - One 2.5 MS/s run of about 1,300 transistors over 54 us may take longer than the default limit of 30 minutes per run, and the first CPU count left out mismatch, the model and the faults.
@@ -85,7 +85,7 @@ The plan was reviewed against the specification before design work started, by r
    * - 15
      - The 85% and 100% tail steps move the output common mode every half period, which moves FLASH3's outer thresholds.
      - minor
-     - The first stage has its own common-mode loop.
+     - The first stage has its own common-mode loop, and three of its twenty load units switch with the 15% branch, so the load follows the tail.
      - ``adc10`` prints ``vocm_flash3_error_mv`` at FLASH3's first decision
    * - 16
      - FLASH1 and FLASH3 fire together on the same ladder taps. The kickback settling could not be shown by hand.
@@ -102,3 +102,13 @@ The plan was reviewed against the specification before design work started, by r
      - serious
      - A bench source of VCM minus the nominal control voltage in series with each sense-capacitor resistor.
      - ``amp`` bench: ``vocm_op_mv``, and its operating point compared with a clocked run
+   * - 19
+     - FLASH3 evaluated on the falling edge of q1, which is also the edge that opens MDAC2's feedback switches and selects the first input pair. The residue starts to collapse while the latches integrate, and 22 of 40 FLASH3 codes in a tt run were one step toward mid-scale.
+     - serious
+     - FLASH3 is clocked by q1e and decides 1.5 ns before MDAC2 lets go of the amplifier.
+     - ``adc10`` (``sndr_10_typ``)
+   * - 20
+     - Fifteen FLASH3 comparators turning on together draw gate charge from the amplifier outputs, more from the higher input, so the differential residue shrinks while they decide and the outer thresholds move outward by about 100 mV.
+     - serious
+     - A differential-difference preamplifier in front of each FLASH3 comparator isolates the amplifier outputs from the latches.
+     - ``comp_offset`` on the preamplifier and comparator, and ``adc10``

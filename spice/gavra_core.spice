@@ -18,10 +18,10 @@ xmdac1 vdda vss vinp vinn x1p x1n outp outn t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 v
 xmdac2 vdda vss outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vrefp vrefn vcm q2 q2e q1 mdac
 
 * sub-ADCs on one ladder
-xladder vrefp vrefn tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 ladder
+xladder vss vrefp vrefn tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 ladder
 xflash1 vdda vss vinp vinn q1 t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 tap14 tap12 tap10 tap8 tap6 tap4 tap2 flash3
 xflash2 vdda vss outp outn q2 t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 tap14 tap12 tap10 tap8 tap6 tap4 tap2 flash3
-xflash3 vdda vss outp outn q1 t3_15 t3_14 t3_13 t3_12 t3_11 t3_10 t3_9 t3_8 t3_7 t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 flash4
+xflash3 vdda vss outp outn q1e t3_15 t3_14 t3_13 t3_12 t3_11 t3_10 t3_9 t3_8 t3_7 t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 flash4
 
 * decisions and logic clock down to vddl
 xdown1_7 vdda vddl vss t1_7 t1l7 shift_down

@@ -1,5 +1,5 @@
 Gavra whole converter at 10 MS/s
 .param fs=10e6 signal_bin=13 settle_cycles=8 lp_level=0
-.param vctl_nom=1.0
+.param vctl_nom=0.908
 .include $ROOT/tb/adc_bench.spice
 .end

@@ -45,6 +45,11 @@ abridge_out [d7 d6 d5 d4 d3 d2 d1 d0] [b7 b6 b5 b4 b3 b2 b1 b0] to_code
 .model to_code dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + 1*v(b0)
 
+* step control
+* The whole converter needs looser tolerances than the block benches to finish
+* in CI: each accepted step costs about 50 ms of PSP evaluations.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
+
 * common-mode loop starts at its nominal control voltage
 .ic v(xcore.cmfb)={vctl_nom}
 
@@ -52,10 +57,11 @@ Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 
 .csparam fs_hz={fs} fin_hz={fin} first_s={first_sample} period_s={period}
 .csparam latency_n={latency} samples_n={samples} bin_n={signal_bin} phase={phase_deg}
 .csparam vdd_v={vdd} vddl_v={vddl} tstop={cycles*period} cycle_start={settle_cycles*period}
+.csparam tstep={period/100}
 
 .control
 save v(code) v(xcore.outp) v(xcore.outn) i(vdda) i(vddl) i(vrefp) i(vrefn) i(vvcm)
-tran 0.2n $&tstop
+tran $&tstep $&tstop
 
 * stimulus for the spectrum
 echo "fs_hz $&fs_hz" > stimulus.txt

@@ -2,11 +2,11 @@ MDAC1 interstage gain with its next stage
 .include $ROOT/spice/flash3.spice
 .include $ROOT/spice/flash4.spice
 
-.param fs=10e6 vctl_nom=1.0
+.param fs=10e6 vctl_nom=0.908
 .include $ROOT/tb/sources.spice
 
 * two inputs in the region where four comparators fire
-.param level_a=0.05 level_b=0.20 cycles_each=8
+.param level_a=0.05 level_b=0.20 cycles_each=4
 .param t_switch={cycles_each*period}
 Vinp vinp_source 0 pwl(0 {1.5 + 0.6*level_a} {t_switch} {1.5 + 0.6*level_a} {t_switch + 1n} {1.5 + 0.6*level_b})
 Rinp vinp_source vinp 200
@@ -33,11 +33,14 @@ xamp vdda 0 x1n x1p x2n x2p outp outn q1 q2 cmfb iamp_tail iamp_stage2 iamp_casc
 xcmfb vdda 0 outp outn vcm cmfb q1 q2 icmfb cmfb
 xmdac1 vdda 0 vinp vinn x1p x1n outp outn t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 vrefp vrefn vcm q1 q1e q2 mdac
 xmdac2 vdda 0 outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vrefp vrefn vcm q2 q2e q1 mdac
-xladder vrefp vrefn tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 ladder
+xladder 0 vrefp vrefn tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 ladder
 xflash2 vdda 0 outp outn q2 t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 tap14 tap12 tap10 tap8 tap6 tap4 tap2 flash3
-xflash3 vdda 0 outp outn q1 t3_15 t3_14 t3_13 t3_12 t3_11 t3_10 t3_9 t3_8 t3_7 t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 flash4
+xflash3 vdda 0 outp outn q1e t3_15 t3_14 t3_13 t3_12 t3_11 t3_10 t3_9 t3_8 t3_7 t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 flash4
 Cw_outp outp 0 40f
 Cw_outn outn 0 40f
+
+* KLU for speed; reltol stays tight for a 0.01% gain reading
+.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
 
 .ic v(cmfb)={vctl_nom}
 
@@ -50,7 +53,7 @@ Cw_outn outn 0 40f
 
 .control
 save v(outp) v(outn) v(vinp) v(vinn)
-tran 0.2n $&tstop
+tran 1n $&tstop
 meas tran outp_a find v(outp) at=$&t_a
 meas tran outn_a find v(outn) at=$&t_a
 meas tran outp_b find v(outp) at=$&t_b

@@ -1,5 +1,5 @@
 Bias currents after the range pin toggles
-.param fs=10e6 vctl_nom=1.0
+.param fs=10e6 vctl_nom=0.908
 .include $ROOT/tb/sources.spice
 
 * input at mid-scale
@@ -43,6 +43,9 @@ xcmfb vdda 0 outp outn vcm cmfb q1 q2 icmfb cmfb
 xmdac1 vdda 0 vinp vinn x1p x1n outp outn t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 vrefp vrefn vcm q1 q1e q2 mdac
 xmdac2 vdda 0 outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vrefp vrefn vcm q2 q2e q1 mdac
 
+* KLU for speed; the relaxed tolerances of the converter bench stalled at ss_cold
+.option klu
+
 .ic v(cmfb)={vctl_nom}
 
 * read at the end of the MDAC1 amplify phase: 2 us after each toggle, and at the end of each range
@@ -56,7 +59,7 @@ xmdac2 vdda 0 outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vre
 
 .control
 save i(vm_tail) i(vm_stage2) i(vm_casc) i(vm_cmfb)
-tran 0.2n $&tstop
+tran 1n $&tstop
 foreach current tail stage2 casc cmfb
   meas tran high_first_$current find i(vm_$current) at=$&t_high_first
   meas tran low_2us_$current find i(vm_$current) at=$&t_low_2us

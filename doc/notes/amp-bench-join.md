@@ -1,0 +1,23 @@
+# Amp bench with the real bias, MDACs and flashes
+
+The amp bench (`tb/amp.sp`) holds two copies of the amplifier's neighbourhood, one for each amplify phase. Each copy has its own bias cell, amp, cmfb, MDAC1 and MDAC2 wired as in `gavra_core`, and FLASH2 and FLASH3 on the outputs with 40 fF of estimated wiring a side. One ladder feeds the flashes of both copies, as in the converter. The phases are held at DC through 50 ohm, and only the CMFB clocks run.
+
+| Copy | Amplifying | q1, q1e | q2, q2e | FLASH2 | FLASH3 |
+|---|---|---|---|---|---|
+| m1 | MDAC1, pair 1, tail 100% | low | high | reset | holds a decision |
+| m2 | MDAC2, pair 2, tail 85% | high | low | holds a decision | reset |
+
+Both flashes load the outputs in both copies, because the converter wires them to outp and outn in every phase. The decisions t7 to t1 of every MDAC are held at d = 3 through 1 kohm. The slew step toggles t4 of the amplifying MDAC, which moves one unit from VREFN to VREFP and back. The input can't be used for the step, because the amplifying MDAC's input switches are open.
+
+## Latches at their metastable point
+
+In the first tt run of the joined bench (`signoff sim signoff/gavra.toml amp --corner tt`), the operating point left comparators 7 to 9 of FLASH3 in m1 and comparator 4 of FLASH2 in m2 with both latch outputs near 1.6 V and tail current flowing. Their clock is in the evaluate phase, and the latch's symmetric solution is a valid DC solution that dynamic gmin stepping finds. With KLU the same happened to 8 of the 15 latches of FLASH3 and 3 of the 7 of FLASH2. A `.nodeset` on the latch outputs did not help, since the direct Newton step always fails and gmin stepping does not keep the nodeset. The bench now pulls one side of each of these latches to vss through 1 kohm until 1 ns into the transient, so that the comparators up to mid-scale hold fired and the rest do not. The gain, bandwidth, margin and slew figures of the next tt run moved by less than 1%.
+
+## Run time
+
+The joined bench carries about 2,300 MOS devices (17,000 equations), against 174 with the stand-ins. Its first tt run took 15.5 min, with the two ranges run side by side and lp = 1 the longer. Two changes brought it to 7.5 min, and moved no gain, bandwidth, margin or slew figure by more than 1%:
+
+- KLU in place of the default sparse solver halves each operating point and AC sweep.
+- The largest transient step is a twentieth of the clock period. A fixed 1 ns forced over 10,000 steps at lp = 1, while the error control needs about 190 steps a period, nearly all at the CMFB clock edges.
+
+What remains is eight operating points by gmin stepping, about 13 s each, and about 5,000 transient steps at lp = 0, each of about 3.4 Newton iterations at 15 ms. The direct Newton step fails in every operating point, and ngspice reports a singular matrix at the internal source node of an off switch (Mfrp of MDAC1 in m1). The stand-in bench needed gmin stepping too. Getting under 3 min would take a shorter transient plan, for example fewer cycles after the common-mode step, which changes the meaning of `cm_step_error_mv`.
