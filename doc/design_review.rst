@@ -95,8 +95,8 @@ The plan was reviewed against the specification before design work started, by r
    * - 17
      - ``range_switch`` compares each current 2 us after the toggle with its own final value. A shifter that does not flip leaves both at the old current, so the row passes with a dead range pin.
      - serious
-     - ``range_switch`` also prints the settled low-range current over the high-range current, in both toggle directions, and the project's row ``range_ratio`` holds it to one quarter.
-     - ``range_ratio``
+     - ``range_switch`` also prints the settled low-range current over the high-range current, in both toggle directions, and the project's row ``range_ratio`` holds it to one quarter. The shifter's cross-coupled pull-ups are long and weak (0.5 u by 3 u) against wide pull-downs, so it flips at ss and sf, -40 C, vddl = 1.08 V.
+     - ``range_ratio``, and the shift_up crossing run (``make crossings``, outside CI, recorded in the shift_up crossing note)
    * - 18
      - A plain 1 Gohm across each sense capacitor in the AC bench sets the output common mode to the control voltage (about 0.9 V) instead of VCM, so gain and phase margin are judged on a starved amplifier.
      - serious

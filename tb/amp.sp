@@ -2,8 +2,10 @@ Shared amplifier with bias, CMFB and both MDACs held in each amplify phase
 .include $ROOT/spice/flash3.spice
 .include $ROOT/spice/flash4.spice
 
-* solve with KLU, twice as fast as the default solver at this size
-.option klu
+* solve with KLU, twice as fast as the default solver at this size; 1 Tohm from
+* every node to ground, as in the whole-converter benches, for the switched nodes
+* that float while their switches are off
+.option klu rshunt=1e12
 
 .param tper = {100n*(1 + 3*lp)}
 .param tstep = {8.1*tper}
@@ -380,6 +382,10 @@ foreach c m1 m2
 end
 
 * run the clocked transient: settling, a differential step, a common-mode step
+* With the default absolute tolerances and no rshunt, the lp = 1 runs at tt and
+* ff_hot stopped on a 2.5e-20 s step at an edge, on the 1 nF VCM node; reltol
+* stays 1e-4.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 tran 0.1n $&tend 0 $&tmax
 let t1 = tstep - tper
 let t2 = tstep

@@ -56,10 +56,11 @@ MDAC1 samples the input in q1 and amplifies in q2. The sampling instant is the f
 | cmfb | `xschem/cmfb.sch` | switched-capacitor common-mode loop on the second-stage sinks |
 | mdac | `xschem/mdac.sch` | 3-bit MDAC, gain 4, bottom-plate sampling, used twice |
 | comparator | `xschem/comparator.sch` | StrongARM latch with input and reference pairs, SR latch |
+| preamp | `xschem/preamp.sch` | differential-difference preamplifier, gain about 5, in front of each FLASH3 comparator |
 | ladder | `xschem/ladder.sch` | 16 rppd segments from vrefn to vrefp |
 | shift_down | `xschem/shift_down.sch` | two hv inverters on vddl |
 | shift_up | `xschem/shift_up.sch` | cross-coupled shifter for the range pin |
-| flash3, flash4 | `spice/flash3.spice`, `spice/flash4.spice` | 7 and 15 comparators with their clock inverter |
+| flash3, flash4 | `spice/flash3.spice`, `spice/flash4.spice` | 7 comparators (FLASH1, FLASH2), and 15 preamplifiers and comparators (FLASH3), with their clock inverter |
 | gavra_core | `spice/gavra_core.spice` | every analog block of the converter |
 | gavra_correct | `rtl/gavra_correct.sv` | thermometer count, alignment, redundant sum, clamp |
 

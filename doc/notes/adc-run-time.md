@@ -21,3 +21,11 @@ The whole-converter bench (`tb/adc_bench.spice`) uses a print step of one hundre
 | the same with the trapezoidal method | 548 | 41 s |
 
 Two full tt runs at 10 MS/s with the last two option sets gave the same 128 codes (SNDR 42.76 dB before the FLASH3 fixes), in 37 and 30 minutes. Gear was kept, because the kit's models are known to stall with the trapezoidal method. The block benches keep reltol = 1e-4.
+
+## Timed runs and the time-out
+
+- 2.5 MS/s at ss_cold, before the preamplifiers, run alone: 32.1 min.
+- 10 MS/s at tt, with the preamplifiers: 34.9 min (`signoff sim signoff/gavra.toml adc10 --corner tt`).
+- 2.5 MS/s at ss_cold, with the preamplifiers and the 10 ns d_cosim delay: 35.3 min (`signoff sim signoff/gavra.toml adc2p5 --corner ss_cold`), while up to seven other ngspice runs shared the eight cores.
+
+`minutes` on both whole-converter benches is 71, twice the last of these.
