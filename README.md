@@ -20,9 +20,28 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), from the CI run of commit 3f9b056 (`.ci/run` on a clean clone, empty HOME), unless the row says otherwise. Worst value over the corners tt, ss_cold and ff_hot, where the specification asks for corners.
 
-Every figure above comes from the schematic (no block is drawn yet) and names the run that made it. A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
+| Row | Limit | Figure | Met |
+|---|---|---|---|
+| sndr_10_typ (tt) | at least 45 dB | 48.56 dB (SFDR 57.8 dB) | yes |
+| sndr_10 | at least 43 dB | 48.22 dB at ff_hot (49.61 at ss_cold) | yes |
+| sndr_2p5 | at least 43 dB | 48.55 dB at tt (49.54 at ss_cold, 48.61 at ff_hot) | yes |
+| power_10 (tt) | at most 10 mW | 5.11 mW | yes |
+| power_2p5 (tt) | at most 3.5 mW | 2.28 mW | yes |
+| amp_gain | at least 66 dB | 94.2 dB or more in the AC part of all six runs; the clocked part of the run at ss_cold, lp = 0 stopped, so that run gives no value | open (pending) |
+| amp_pm | at least 55 deg | 74.3 deg or more in the AC part of all six runs; same stop | open (pending) |
+| amp_cm_pm | at least 45 deg | 89.6 deg or more in the AC part of all six runs; same stop | open (pending) |
+| mdac_gain_error | within ±0.6 % | 0.276 % (3 sigma of 20 samples) | yes |
+| comp_offset | at most 15 mV | 3.79 mV (sigma of 30 samples, tt) | yes |
+| range_switch | at most 1 % | 0.0035 % | yes |
+| bias_startup | at most 10 us | 0.33 us at ss_cold | yes |
+| range_ratio (project row) | at most 5 % | 0.087 % at ff_hot | yes |
+| model_agreement, logic rows | | not built yet | open (pending) |
+
+The amp figures were read from the six run logs of that CI run. Both planted faults (startup_open, comparator_min_pair) failed their rows in the same CI run.
+
+A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
 
 ## Sign-off
 
@@ -75,7 +94,14 @@ You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xsche
 | `make test` | builds everything, runs the unit tests and `signoff run signoff/gavra.toml`, and prints the pending list; this is what `.ci/run` calls |
 | `make crossings` | runs `shift_up` at ss and sf, -40 C, vdda = 3.6 V, vddl = 1.08 V, outside CI |
 
-RUN_TIMES
+### Run time
+
+One whole-converter run takes one core. Timed runs, from the schematic:
+
+- 10 MS/s at tt: 34.9 min (`signoff sim signoff/gavra.toml adc10 --corner tt`, alone).
+- 2.5 MS/s at ss_cold: 35.3 min (`signoff sim signoff/gavra.toml adc2p5 --corner ss_cold`, with up to seven other runs on the eight cores).
+
+In the CI run of commit 3f9b056, the six whole-converter runs ran side by side in 33 to 36 min, and `.ci/run` took 46.7 min on 8 cores.
 
 ## Documents
 

@@ -25,4 +25,14 @@ Two changes to the deck, both as in the whole-converter benches:
 | tolerances, reltol 1e-3, rshunt | not run | stops at 3.2418 us |
 | tolerances, reltol 1e-4, rshunt (kept) | see below | runs to its end |
 
-With the kept change, `signoff sim signoff/gavra.toml amp --corner tt`, `--corner ss_cold` and `--corner ff_hot` ran all six runs to their end (amp_gain 94.2 dB or more, amp_pm 75.7 deg or more, amp_cm_pm 89.1 deg or more). That the trial with reltol = 1e-3 and rshunt still stopped shows that the stop depends on where the steps fall, not on one tolerance; the kept setting is the one that ran every corner, and a run that stops again fails its rows, as any run that gives no value does.
+The three `signoff sim ... amp` runs that seemed to confirm the kept change took the cells from a stale `build/netlist` that still held a trial preamplifier with half the input width (10 u / 1 u). With the committed preamplifier (20 u / 1 u), the CI run of commit 3f9b056 (`.ci/run` on a clean clone) stopped at ss_cold, lp = 0, at 101.8 ns, 1.3 ns after a CMFB clock edge; the five other runs met all three rows.
+
+Further attempts, each on all six decks of that CI run, by hand:
+
+| Change on top of the kept one | Runs that stop |
+|---|---|
+| trtol = 1 | tt, lp = 0 |
+| largest step tper/200 instead of tper/20 | tt, lp = 0 and ff_hot, lp = 1 |
+| trapezoidal method (ss_cold, lp = 0 only) | none of the one tried |
+
+The stop moves from run to run with the step pattern, so it is not one tolerance. It is still open: amp_gain, amp_pm and amp_cm_pm stand in the pending list until the clocked run of every corner ends. The next step is to find the device whose charge jumps at the CMFB edge, by saving the currents into the VCM node around the stop.
