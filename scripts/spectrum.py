@@ -17,29 +17,49 @@ def wrap_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
+def shift_tolerance_deg(samples):
+    """Largest phase error that still tells every sample shift apart.
+
+    With the bin coprime to the record length, a shift of k samples moves the
+    phase by 360 bin k / samples modulo 360, so the nearest shifted phase is
+    360 / samples away. Half of half that step leaves room for the sampling
+    network's delay and still refuses a shift of any length at any bin.
+    """
+    return 0.25 * 360.0 / samples
+
+
 def analyse(codes, signal_bin, samples, expected_dbfs, expected_phase_deg,
-            tolerance_db=1.0, tolerance_deg=45.0):
+            tolerance_db=1.0, tolerance_deg=None):
     """Return SNDR, SFDR, amplitude and phase of a coherent record.
 
     The expected phase is that of a cosine at sample 0. A record whose
-    amplitude or phase is off raises RecordError, so a halved input or a
-    swapped differential sign never yields an SNDR.
+    amplitude or phase is off raises RecordError, so a halved input, a
+    swapped differential sign or a code one sample late never yields an SNDR.
     """
     codes = np.asarray(codes, dtype=float)
+    if tolerance_deg is None:
+        tolerance_deg = shift_tolerance_deg(samples)
 
-    # check the record
+    # check the record and what it is compared with
     if codes.ndim != 1 or codes.size != samples:
         raise RecordError(f"expected {samples} codes, got {codes.size}")
     if not np.all(np.isfinite(codes)):
         raise RecordError("record holds a value that is not a number")
+    for name, value in (("amplitude", expected_dbfs), ("phase", expected_phase_deg)):
+        if not np.isfinite(value):
+            raise RecordError(f"expected {name} is not a number")
     if not 0 < signal_bin < samples // 2:
         raise RecordError(f"signal bin {signal_bin} outside 1..{samples // 2 - 1}")
     if np.gcd(signal_bin, samples) != 1:
         raise RecordError(f"bin {signal_bin} is not coprime with {samples} samples")
 
     # rectangular window: the record is coherent
+    # The Nyquist bin of an even record has no mirror image, so it carries
+    # half the power of an ordinary one-sided bin.
     spectrum = fft.rfft(codes - codes.mean())
     power = np.abs(spectrum) ** 2
+    if samples % 2 == 0:
+        power[-1] /= 2.0
     signal = power[signal_bin]
     others = np.delete(power[1:], signal_bin - 1)
     noise = others.sum()
@@ -52,12 +72,12 @@ def analyse(codes, signal_bin, samples, expected_dbfs, expected_phase_deg,
     phase_error = wrap_degrees(phase_deg - expected_phase_deg)
 
     # compare with the stimulus
-    if abs(amplitude_dbfs - expected_dbfs) > tolerance_db:
+    if not abs(amplitude_dbfs - expected_dbfs) <= tolerance_db:
         raise RecordError(f"amplitude {amplitude_dbfs:.2f} dBFS, "
                           f"expected {expected_dbfs:.2f} +- {tolerance_db} dB")
-    if abs(phase_error) > tolerance_deg:
-        raise RecordError(f"phase off by {phase_error:.1f} deg "
-                          f"(limit {tolerance_deg} deg), sign or timing wrong")
+    if not abs(phase_error) <= tolerance_deg:
+        raise RecordError(f"phase off by {phase_error:.2f} deg "
+                          f"(limit {tolerance_deg:.2f} deg), sign or timing wrong")
 
     spur_bin = 1 + int(np.argmax(np.where(np.arange(1, power.size) == signal_bin,
                                           0.0, power[1:])))

@@ -9,12 +9,24 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import spectrum  # noqa: E402
 
 
+STIMULUS_NAMES = ("fs_hz", "cycle_start_s", "fin_hz", "first_sample_s", "period_s",
+                  "latency", "samples", "signal_bin", "phase_deg")
+
+
 def read_stimulus(path):
     values = {}
     with open(path) as handle:
-        for line in handle:
-            name, value = line.split()
-            values[name] = float(value)
+        for number, line in enumerate(handle, 1):
+            try:
+                name, value = line.split()
+                values[name] = float(value)
+            except ValueError:
+                raise spectrum.RecordError(f"{path}:{number}: not a name and a number: {line.strip()!r}") from None
+            if not np.isfinite(values[name]):
+                raise spectrum.RecordError(f"{path}:{number}: {name} is not a number")
+    missing = [name for name in STIMULUS_NAMES if name not in values]
+    if missing:
+        raise spectrum.RecordError(f"{path} lacks {', '.join(missing)}")
     return values
 
 
@@ -24,9 +36,13 @@ def read_codes(path, stimulus):
     if data.ndim != 2 or data.shape[1] != 2:
         raise spectrum.RecordError(f"{path} is not a time and code table")
     time, level = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)):
+        raise spectrum.RecordError(f"{path} holds a value that is not a number")
     samples = int(stimulus["samples"])
     period = stimulus["period_s"]
     read_at = stimulus["cycle_start_s"] + (np.arange(samples) + stimulus["latency"] + 0.5) * period
+    if np.any(np.diff(time) < 0) or read_at[0] < time[0]:
+        raise spectrum.RecordError(f"{path} does not cover the record in rising time")
     if read_at[-1] > time[-1]:
         raise spectrum.RecordError(f"run ends at {time[-1]:.4g} s, before the last code at {read_at[-1]:.4g} s")
     index = np.searchsorted(time, read_at, side="right") - 1
