@@ -1,0 +1,48 @@
+# Simulation time of a sign-off run, from its run folders
+
+import os
+import sys
+from collections import defaultdict
+
+
+def run_minutes(top):
+    """Minutes of each run folder under top, from its command file to its log."""
+    found = []
+    for folder, _, files in os.walk(top):
+        if "run.log.cmd" in files and "run.log" in files:
+            start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
+            end = os.path.getmtime(os.path.join(folder, "run.log"))
+            if "post.log" in files:
+                end = max(end, os.path.getmtime(os.path.join(folder, "post.log")))
+            found.append((os.path.relpath(folder, top), (end - start) / 60.0))
+    return found
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: run_minutes.py FOLDER [FOLDER ...]")
+        return 2
+    total = 0.0
+    for top in argv[1:]:
+        runs = run_minutes(top)
+        if not runs:
+            print(f"no run folders under {top}")
+            return 1
+        by_part = defaultdict(lambda: [0, 0.0])
+        for path, minutes in runs:
+            part = path.split(os.sep)[:2]
+            key = "/".join(part)
+            by_part[key][0] += 1
+            by_part[key][1] += minutes
+        print(f"{top}:")
+        for key, (count, minutes) in sorted(by_part.items(), key=lambda item: -item[1][1]):
+            print(f"  {key}: {count} runs, {minutes:.1f} min")
+        subtotal = sum(minutes for _, minutes in runs)
+        print(f"  total: {len(runs)} runs, {subtotal:.1f} min")
+        total += subtotal
+    print(f"core_minutes = {total:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
