@@ -11,14 +11,19 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias amp cmfb mdac comparator preamp ladder shift_down shift_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/gavra_correct.vvp
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT := build/layout/amp.gds
 
-.PHONY: all netlist cosim venv unit adc10 adc2p5 test crossings clean
+.PHONY: all netlist cosim layout layout-png venv unit adc10 adc2p5 test crossings clean
 
-all: netlist cosim venv
+all: netlist cosim layout venv
 
 netlist: $(NETLISTS)
 
 cosim: $(COSIM)
+
+layout: $(LAYOUT)
 
 venv: $(VENV)/done
 
@@ -36,6 +41,21 @@ $(COSIM): rtl/gavra_correct.sv tb/gavra_correct_cosim.sv
 	@mkdir -p $(@D)
 	@echo "compiling the correction logic for d_cosim"
 	iverilog -g2012 -o $@ $^
+
+# draw the amp in Magic, then add the rppd EXTBlock that Magic leaves out
+# Old .mag files are removed first, because Magic would load and paint over them.
+$(LAYOUT): layout/amp.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $(@D)/*.mag $@
+	@echo "drawing amp"
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp.tcl < /dev/null > amp.log 2>&1
+	@grep -q '^wrote amp.gds' $(@D)/amp.log || { echo "magic did not finish amp"; cat $(@D)/amp.log; exit 1; }
+	@grep '^magic drc errors' $(@D)/amp.log
+	@$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the amp for the README
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/amp_layout.png
 
 $(VENV)/done: requirements.txt
 	python3 -m venv $(VENV)

@@ -378,14 +378,7 @@ C {sg13g2_pr/rppd.sym} 2380 1820 0 0 {name=Rzn w=2e-6 l=3.5e-6 model=rppd body=v
 C {lab_pin.sym} 2380 1790 0 1 {name=l229 lab=zn}
 C {lab_pin.sym} 2380 1850 0 1 {name=l230 lab=o1n}
 T {487 ohm, 1.5/gm2} 2320 1865 0 0 0.15 0.15 {}
-C {capa.sym} 2720 1820 0 0 {name=Cw_o1p m=1 value=20f}
-C {lab_pin.sym} 2720 1790 0 1 {name=l231 lab=o1p}
-C {lab_pin.sym} 2720 1850 0 1 {name=l232 lab=vss}
-T {estimate: 200 um of Metal2} 2660 1865 0 0 0.15 0.15 {}
-C {capa.sym} 3060 1820 0 0 {name=Cw_o1n m=1 value=20f}
-C {lab_pin.sym} 3060 1790 0 1 {name=l233 lab=o1n}
-C {lab_pin.sym} 3060 1850 0 1 {name=l234 lab=vss}
-T {estimate: 200 um of Metal2} 3000 1865 0 0 0.15 0.15 {}
+T {o1p and o1n wiring: taken from the extracted layout} 2660 1820 0 0 0.15 0.15 {}
 T {cascode bias} 0 1980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=Mcd l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 1 {name=l235 lab=iamp_casc}
