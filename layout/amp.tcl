@@ -5,7 +5,7 @@
 # than one channel join on Metal4 trunks right of the rows.
 
 set track_pitch 0.6
-set device_gap 1.0
+set device_gap 0.6
 set stubs {}
 set ring_risers {}
 set rows {}
@@ -106,6 +106,7 @@ proc tap_strip {kind x0 x1 y} {
 
 # draw one row of MOS devices between two tap strips
 proc mos_row {kind base devices} {
+    puts "drawing a row of [llength $devices] devices ($kind)"
     set ring [expr {$kind eq "n" ? "vss" : "vdda"}]
     set wmax 0
     foreach dev $devices {
@@ -218,6 +219,7 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 22.9 l 22.9 dop
 save $cap_cell
 load amp
 
+puts "drawing the Miller capacitors and resistors"
 set x 2.0
 set x [miller_cap outp zp $x]
 set x [miller_cap outn zn $x]
@@ -281,9 +283,9 @@ set base [channel $top]
 set devices {}
 foreach letter [split [string repeat ABBA 3] ""] {
     if {$letter eq "A"} {
-        lappend devices {Mskp 2 1 6 outp cmfb vss}
+        lappend devices {Mskp 4 1 3 outp cmfb vss}
     } else {
-        lappend devices {Mskn 2 1 6 outn cmfb vss}
+        lappend devices {Mskn 4 1 3 outn cmfb vss}
     }
 }
 lappend devices {Mcnb1 10 0.5 4 vcn vcn vcn2} {Mcnb2 10 0.5 4 vcn2 vcn2 vcn3} {Mcnb3 10 0.5 4 vcn3 vcn3 vss}

@@ -1,4 +1,4 @@
-"""Add EXTBlock over the rppd resistors of a GDS written by Magic."""
+"""EXTBlock for Magic's rppd"""
 
 import sys
 

@@ -20,7 +20,7 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), from the CI run of commit 3f9b056 (`.ci/run` on a clean clone, empty HOME), unless the row says otherwise. Worst value over the corners tt, ss_cold and ff_hot, where the specification asks for corners.
+All figures below come from the schematic (the converter benches simulate every block, the amp included, from its schematic), from the CI run of commit 3f9b056 (`.ci/run` on a clean clone, empty HOME), unless the row says otherwise. Worst value over the corners tt, ss_cold and ff_hot, where the specification asks for corners.
 
 | Row | Limit | Figure | Met |
 |---|---|---|---|
@@ -83,15 +83,29 @@ MDAC1 samples the input in q1 and amplifies in q2. The sampling instant is the f
 | gavra_core | `spice/gavra_core.spice` | every analog block of the converter |
 | gavra_correct | `rtl/gavra_correct.sv` | thermometer count, alignment, redundant sum, clamp |
 
+### Layout
+
+The amp is the first drawn block. `layout/amp.tcl` places its devices in five MOS rows over a row of Miller capacitors and resistors, with the input pairs, the tail units and the PMOS load units each in one common-centroid array between dummies. The floorplan and the failures met on the way are in the amp layout note under `doc/notes/`.
+
+![amp layout](doc/amp_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 15173 um2 | `signoff run signoff/amp.toml`, figure amp.area_um2 |
+| Open-loop gain, MDAC1 load, lp = 0 | 94.5 dB at ff_hot (101.6 at tt, 102.5 at ss_cold), at least 66 | same run, extracted layout |
+
 ## Running
 
-You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xschem, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scipy, matplotlib) are installed into `.venv` from `requirements.txt` by the Makefile.
+You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`. `$PYTHON_EXE` must name a Python with the `klayout` module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scipy, matplotlib) are installed into `.venv` from `requirements.txt` by the Makefile.
 
 | Command | What it does |
 |---|---|
 | `make adc10` | runs the whole converter at 10 MS/s at the typical corner, prints its SNDR and writes `build/adc10_spectrum.png` |
 | `make adc2p5` | the same at 2.5 MS/s |
 | `make test` | builds everything, runs the unit tests and `signoff run signoff/gavra.toml`, and prints the pending list; this is what `.ci/run` calls |
+| `make layout` | draws the amp with Magic into `build/layout/amp.gds` |
+| `make layout-png` | redraws `doc/amp_layout.png` from that GDS |
+| `signoff run signoff/amp.toml` | DRC, LVS and the open-loop gain of the drawn amp at the three corners, and its planted layout fault |
 | `make crossings` | runs `shift_up` at ss and sf, -40 C, vdda = 3.6 V, vddl = 1.08 V, outside CI |
 
 ### Run time
