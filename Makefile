@@ -85,10 +85,15 @@ crossings: all
 	tail -n 40 build/crossings.log; \
 	$(PYTHON) tb/crossing/table.py || status=1; exit $$status
 
+# sign off the drawn amp and the converter, then sum the simulation time
 test: all unit
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/amp.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	python3 scripts/run_minutes.py build/signoff/amp build/signoff/gavra || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
