@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,48 @@ The plan was reviewed against the specification before design work started, by r
      - serious
      - A differential-difference preamplifier in front of each FLASH3 comparator isolates the amplifier outputs from the latches.
      - ``comp_offset`` on the preamplifier and comparator, and ``adc10``
+   * - 21
+     - ``comp_offset`` measured FLASH3's preamplifier and latch alone. With the comparator's own devices at minimum size it read 5.6 mV and passed, while the same bare comparator in FLASH1 and FLASH2 has about five times that offset, so the planted fault had to sit on the preamplifier.
+     - serious
+     - ``comp_offset`` measures both kinds at their outermost tap pairs, each with its own clock driver and source impedance, and prints both as ``offset_mv``. ``comparator_min_pair`` patches the comparator again.
+     - ``comp_offset`` (``offset_bare_mv``, ``offset_preamp_mv``), and the ``comparator_min_pair`` fault
+   * - 22
+     - The amp bench's clocked run stopped on a 6e-21 s step at ss_cold, lp = 0, so ``amp_gain``, ``amp_pm`` and ``amp_cm_pm`` had no value there.
+     - serious
+     - The charge step at the common-mode clock edge was found and the deck mended at its cause (amp bench time-step note).
+     - ``amp_gain``, ``amp_pm``, ``amp_cm_pm`` at every corner in both ranges
+   * - 23
+     - ``range_switch`` kept the 10 MS/s clock after ``lp`` went high and read only the bias cell's outputs, so the amplifier's own currents and its output common mode, which settle through the switched-capacitor loop once a period, were never seen at the 2.5 MS/s clock.
+     - serious
+     - The pin and the clock rate change together, and the amplifier's tail, load and second-stage currents and the output common-mode error are read.
+     - ``range_switch`` (``settle_error_pct``, ``vocm_2us_mv``, ``invalid_conversions``)
+   * - 24
+     - The spectrum's phase tolerance of 45 degrees let a code one sample late pass at 10 MS/s (36.6 degrees), a NaN in the stimulus or the codes switched every check off and still printed ``sndr_db``, and the Nyquist bin was counted twice. The post script had no test.
+     - serious
+     - A phase tolerance just under half the phase step between neighbouring sample shifts (1.27 degrees at 128 samples), non-finite values refused, the Nyquist bin counted once.
+     - the spectrum and post script tests: a sine fit within 0.01 dB, a one-sample shift at both rates, a 2 dB amplitude error, a bin sharing a factor with 128, NaN, and synthetic run folders
+   * - 25
+     - ``comp_offset``'s bisection gave both decisions of a trial the same input, so the preamplifier's settling and the latch's memory of its last decision were not in the figure.
+     - minor
+     - Each trial's first decision is made on the side opposite to the one the previous trial ended on.
+     - ``comp_offset``
+   * - 26
+     - The three-diode cascode bias leaves the input pair about 0.23 V of drain-source voltage against 0.12 V of Vdsat at ff, 85 C, lp = 1.
+     - minor
+     - The amp bench prints the smallest saturation margin of the first-stage stack in both ranges.
+     - ``amp`` bench (``sat_margin_mv``) and the crossings (``doc/crossings.md``)
+   * - 27
+     - ``make adc10``, the README's first command, printed an SNDR and then failed, because ``signoff sim`` exits non-zero while a row of the bench has no value.
+     - minor
+     - The target succeeds when the run has drawn its spectrum and fails when the run itself fails.
+     - ``make adc10`` and ``make adc2p5`` on a clean clone
+   * - 28
+     - One CI pass cost 226 core-minutes of simulation, too close to the 240 that fit 30 minutes on 8 cores once the drawn amp, the second comparator kind and the new range switch are added.
+     - minor
+     - Looser step control in the whole-converter bench, with the codes of a typical run at each rate compared before and after.
+     - the core-minutes that ``make test`` prints from the run folders, in the README
+   * - 29
+     - The 85/15 tail split and the quarter-current range are ratios of mirror units, and their mismatch had never been simulated.
+     - minor
+     - A fixed-seed operating-point bench of the bias and the amp prints both ratios.
+     - ``tail_ratio`` and ``range_ratio_match`` project rows (30 samples at tt, 3 sigma)

@@ -29,3 +29,31 @@ Two full tt runs at 10 MS/s with the last two option sets gave the same 128 code
 - 2.5 MS/s at ss_cold, with the preamplifiers and the 10 ns d_cosim delay: 35.3 min (`signoff sim signoff/gavra.toml adc2p5 --corner ss_cold`), while up to seven other ngspice runs shared the eight cores.
 
 `minutes` on both whole-converter benches is 71, twice the last of these.
+
+## Second cut for the CI budget
+
+One CI pass of the schematic converter cost 226 core-minutes of simulation, 149 of them in the six whole-converter runs, and the drawn amp, the second comparator kind and the two-rate range switch add more. Copies of the tt 10 MS/s deck cut at 2.5 us (25 periods, 13 codes) were run side by side to find where the steps go:
+
+| Options | Steps (accepted + rejected) | Codes |
+|---|---|---|
+| gear, reltol 1e-3, largest step period/100 (as before) | 8300 | reference |
+| trapezoidal, period/100 | stopped at 1.449 us on a 1.25e-21 s step | |
+| trapezoidal, period/50 | 5148 | same |
+| gear, period/50 | 7229 | same |
+| gear, period/50, abstol 1 nA, vntol 100 uV | 7220 | same |
+| gear, period/50, trtol 14 | 7229 | same |
+| gear, period/25 | 6755 | same |
+| gear, period/50, reltol 2e-3 | 5644 | same |
+
+The trapezoidal method stopped in one of its two trials, as the kit's models are known to do, so gear stays. The deck now runs with reltol = 2e-3 and a largest step of period/25, at most 8 ns. The cap keeps the step below the 10 ns output delay of the logic's co-simulation at 2.5 MS/s (see the co-simulation time-step note).
+
+Whole tt runs of both decks, before and after, by `signoff sim signoff/gavra.toml adc10 --corner tt` (and adc2p5) on the schematic:
+
+| Run | Before | After |
+|---|---|---|
+| 10 MS/s, time | 27.1 min | 19.5 min |
+| 10 MS/s, SNDR | 48.558 dB | 48.519 dB (one code of 128 moved by one LSB) |
+| 2.5 MS/s, time | 29.0 min | 22.0 min |
+| 2.5 MS/s, SNDR | 48.552 dB | 48.552 dB (all 128 codes the same) |
+
+The times are wall-clock minutes of one core each, with five to twelve other ngspice runs sharing the eight cores.
