@@ -14,6 +14,7 @@ COSIM := build/cosim/gavra_correct.vvp
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/amp.gds
+MERGED := build/layout/amp_merged.spice
 
 .PHONY: all netlist cosim layout layout-png venv unit adc10 adc2p5 test crossings clean
 
@@ -23,7 +24,7 @@ netlist: $(NETLISTS)
 
 cosim: $(COSIM)
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(MERGED)
 
 venv: $(VENV)/done
 
@@ -52,6 +53,14 @@ $(LAYOUT): layout/amp.tcl layout/extblock.py
 	@grep -q '^wrote amp.gds' $(@D)/amp.log || { echo "magic did not finish amp"; cat $(@D)/amp.log; exit 1; }
 	@grep '^magic drc errors' $(@D)/amp.log
 	@$(PYTHON_EXE) layout/extblock.py $@
+
+# extracted amp with its parallel fingers merged, for the converter benches
+# Magic gives every finger its own device, which made a whole-converter run
+# about a third slower than with the schematic.
+$(MERGED): $(LAYOUT) build/netlist/amp.spice layout/merge_parallel.py signoff/amp.toml
+	@echo "extracting amp"
+	@signoff extract signoff/amp.toml amp > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@python3 layout/merge_parallel.py build/extracted/amp.spice $@
 
 # picture of the amp for the README
 layout-png: $(LAYOUT)
