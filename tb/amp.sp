@@ -96,6 +96,19 @@ Bm1_hold13 xm1_flash3.xcomp13.outr vss i = v(xm1_flash3.xcomp13.outr)*1m*(time <
 Bm1_hold14 xm1_flash3.xcomp14.outr vss i = v(xm1_flash3.xcomp14.outr)*1m*(time < 1n)
 Bm1_hold15 xm1_flash3.xcomp15.outr vss i = v(xm1_flash3.xcomp15.outr)*1m*(time < 1n)
 
+* settle the output latches of FLASH2, which resets in this phase
+* The operating point leaves the NOR latch behind each reset comparator at its
+* metastable point, and the clocked run stopped when those latches resolved together
+* at a CMFB edge. One side of each is pulled to vss through 1 kohm until 1 ns, so
+* that comparators 1 to 4 hold fired and 5 to 7 not.
+Bm1_latch1 xm1_flash2.xcomp1.lqb vss i = v(xm1_flash2.xcomp1.lqb)*1m*(time < 1n)
+Bm1_latch2 xm1_flash2.xcomp2.lqb vss i = v(xm1_flash2.xcomp2.lqb)*1m*(time < 1n)
+Bm1_latch3 xm1_flash2.xcomp3.lqb vss i = v(xm1_flash2.xcomp3.lqb)*1m*(time < 1n)
+Bm1_latch4 xm1_flash2.xcomp4.lqb vss i = v(xm1_flash2.xcomp4.lqb)*1m*(time < 1n)
+Bm1_latch5 xm1_flash2.xcomp5.lq vss i = v(xm1_flash2.xcomp5.lq)*1m*(time < 1n)
+Bm1_latch6 xm1_flash2.xcomp6.lq vss i = v(xm1_flash2.xcomp6.lq)*1m*(time < 1n)
+Bm1_latch7 xm1_flash2.xcomp7.lq vss i = v(xm1_flash2.xcomp7.lq)*1m*(time < 1n)
+
 * estimated wire loads as in gavra_core
 Cw_m1_outp m1_outp vss 40f
 Cw_m1_outn m1_outn vss 40f
@@ -158,6 +171,34 @@ Im1_probeli 0 xm1_amp.cy dc 0 ac 0
 Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
 Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
 
+* replicas of the first-stage stack on the cell's own node voltages, pair 1
+* Each replica has the size of its device in xschem/amp.sch, and only ports and
+* labelled inner nets are copied, so the margins can be read from an extracted amp.
+Em1_copy_vdd m1_copy_vdd 0 vdda_m1 0 1
+Em1_copy_itail m1_copy_itail 0 m1_itail 0 1
+Em1_copy_gp m1_copy_gp 0 m1_gp 0 1
+Em1_copy_gn m1_copy_gn 0 m1_gn 0 1
+Em1_copy_tail m1_copy_tail 0 xm1_amp.tail 0 1
+Em1_copy_src m1_copy_src 0 xm1_amp.src1 0 1
+Em1_copy_dp m1_copy_dp 0 xm1_amp.dp 0 1
+Em1_copy_dn m1_copy_dn 0 xm1_amp.dn 0 1
+Em1_copy_o1p m1_copy_o1p 0 xm1_amp.o1p 0 1
+Em1_copy_o1n m1_copy_o1n 0 xm1_amp.o1n 0 1
+Em1_copy_lp m1_copy_lp 0 xm1_amp.lp 0 1
+Em1_copy_ln m1_copy_ln 0 xm1_amp.ln 0 1
+Em1_copy_vcn m1_copy_vcn 0 xm1_amp.vcn 0 1
+Em1_copy_vcp m1_copy_vcp 0 xm1_amp.vcp 0 1
+Em1_copy_vgl m1_copy_vgl 0 xm1_amp.vgl 0 1
+Xm1_sat_tail m1_copy_tail m1_copy_itail 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+Xm1_sat_pair_p m1_copy_dp m1_copy_gp m1_copy_src 0 sg13_hv_nmos w=60u l=0.6u ng=6 m=1
+Xm1_sat_pair_n m1_copy_dn m1_copy_gn m1_copy_src 0 sg13_hv_nmos w=60u l=0.6u ng=6 m=1
+Xm1_sat_ncasc_p m1_copy_o1p m1_copy_vcn m1_copy_dp 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
+Xm1_sat_ncasc_n m1_copy_o1n m1_copy_vcn m1_copy_dn 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
+Xm1_sat_pcasc_p m1_copy_o1p m1_copy_vcp m1_copy_lp m1_copy_vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
+Xm1_sat_pcasc_n m1_copy_o1n m1_copy_vcp m1_copy_ln m1_copy_vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
+Xm1_sat_load_p m1_copy_lp m1_copy_vgl m1_copy_vdd m1_copy_vdd sg13_hv_pmos w=27.2u l=0.5u ng=17 m=1
+Xm1_sat_load_n m1_copy_ln m1_copy_vgl m1_copy_vdd m1_copy_vdd sg13_hv_pmos w=27.2u l=0.5u ng=17 m=1
+
 * ---- m2, MDAC2 amplifies (q1 high, pair 2, tail 85%) ----
 Vdda_m2 vdda_m2 0 {vdd}
 Xm2_bias vdda vss lph m2_btail m2_bstage2 m2_bcasc m2_bcmfb bias
@@ -190,6 +231,23 @@ Bm2_hold4 xm2_flash2.xcomp4.outl vss i = v(xm2_flash2.xcomp4.outl)*1m*(time < 1n
 Bm2_hold5 xm2_flash2.xcomp5.outr vss i = v(xm2_flash2.xcomp5.outr)*1m*(time < 1n)
 Bm2_hold6 xm2_flash2.xcomp6.outr vss i = v(xm2_flash2.xcomp6.outr)*1m*(time < 1n)
 Bm2_hold7 xm2_flash2.xcomp7.outr vss i = v(xm2_flash2.xcomp7.outr)*1m*(time < 1n)
+
+* settle the output latches of FLASH3, which resets in this phase, as FLASH2 in m1
+Bm2_latch1 xm2_flash3.xcomp1.lqb vss i = v(xm2_flash3.xcomp1.lqb)*1m*(time < 1n)
+Bm2_latch2 xm2_flash3.xcomp2.lqb vss i = v(xm2_flash3.xcomp2.lqb)*1m*(time < 1n)
+Bm2_latch3 xm2_flash3.xcomp3.lqb vss i = v(xm2_flash3.xcomp3.lqb)*1m*(time < 1n)
+Bm2_latch4 xm2_flash3.xcomp4.lqb vss i = v(xm2_flash3.xcomp4.lqb)*1m*(time < 1n)
+Bm2_latch5 xm2_flash3.xcomp5.lqb vss i = v(xm2_flash3.xcomp5.lqb)*1m*(time < 1n)
+Bm2_latch6 xm2_flash3.xcomp6.lqb vss i = v(xm2_flash3.xcomp6.lqb)*1m*(time < 1n)
+Bm2_latch7 xm2_flash3.xcomp7.lqb vss i = v(xm2_flash3.xcomp7.lqb)*1m*(time < 1n)
+Bm2_latch8 xm2_flash3.xcomp8.lqb vss i = v(xm2_flash3.xcomp8.lqb)*1m*(time < 1n)
+Bm2_latch9 xm2_flash3.xcomp9.lq vss i = v(xm2_flash3.xcomp9.lq)*1m*(time < 1n)
+Bm2_latch10 xm2_flash3.xcomp10.lq vss i = v(xm2_flash3.xcomp10.lq)*1m*(time < 1n)
+Bm2_latch11 xm2_flash3.xcomp11.lq vss i = v(xm2_flash3.xcomp11.lq)*1m*(time < 1n)
+Bm2_latch12 xm2_flash3.xcomp12.lq vss i = v(xm2_flash3.xcomp12.lq)*1m*(time < 1n)
+Bm2_latch13 xm2_flash3.xcomp13.lq vss i = v(xm2_flash3.xcomp13.lq)*1m*(time < 1n)
+Bm2_latch14 xm2_flash3.xcomp14.lq vss i = v(xm2_flash3.xcomp14.lq)*1m*(time < 1n)
+Bm2_latch15 xm2_flash3.xcomp15.lq vss i = v(xm2_flash3.xcomp15.lq)*1m*(time < 1n)
 
 * estimated wire loads as in gavra_core
 Cw_m2_outp m2_outp vss 40f
@@ -241,6 +299,32 @@ Im2_probecm 0 m2_cmi dc 0 ac 0
 Im2_probelv xm2_amp.cy xm2_amp.vgl dc 0 ac 0
 Im2_probeli 0 xm2_amp.cy dc 0 ac 0
 
+* replicas of the first-stage stack on the cell's own node voltages, pair 2
+Em2_copy_vdd m2_copy_vdd 0 vdda_m2 0 1
+Em2_copy_itail m2_copy_itail 0 m2_itail 0 1
+Em2_copy_gp m2_copy_gp 0 m2_gp 0 1
+Em2_copy_gn m2_copy_gn 0 m2_gn 0 1
+Em2_copy_tail m2_copy_tail 0 xm2_amp.tail 0 1
+Em2_copy_src m2_copy_src 0 xm2_amp.src2 0 1
+Em2_copy_dp m2_copy_dp 0 xm2_amp.dp 0 1
+Em2_copy_dn m2_copy_dn 0 xm2_amp.dn 0 1
+Em2_copy_o1p m2_copy_o1p 0 xm2_amp.o1p 0 1
+Em2_copy_o1n m2_copy_o1n 0 xm2_amp.o1n 0 1
+Em2_copy_lp m2_copy_lp 0 xm2_amp.lp 0 1
+Em2_copy_ln m2_copy_ln 0 xm2_amp.ln 0 1
+Em2_copy_vcn m2_copy_vcn 0 xm2_amp.vcn 0 1
+Em2_copy_vcp m2_copy_vcp 0 xm2_amp.vcp 0 1
+Em2_copy_vgl m2_copy_vgl 0 xm2_amp.vgl 0 1
+Xm2_sat_tail m2_copy_tail m2_copy_itail 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+Xm2_sat_pair_p m2_copy_dp m2_copy_gp m2_copy_src 0 sg13_hv_nmos w=60u l=0.6u ng=6 m=1
+Xm2_sat_pair_n m2_copy_dn m2_copy_gn m2_copy_src 0 sg13_hv_nmos w=60u l=0.6u ng=6 m=1
+Xm2_sat_ncasc_p m2_copy_o1p m2_copy_vcn m2_copy_dp 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
+Xm2_sat_ncasc_n m2_copy_o1n m2_copy_vcn m2_copy_dn 0 sg13_hv_nmos w=24u l=0.45u ng=4 m=1
+Xm2_sat_pcasc_p m2_copy_o1p m2_copy_vcp m2_copy_lp m2_copy_vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
+Xm2_sat_pcasc_n m2_copy_o1n m2_copy_vcp m2_copy_ln m2_copy_vdd sg13_hv_pmos w=60u l=0.45u ng=6 m=1
+Xm2_sat_load_p m2_copy_lp m2_copy_vgl m2_copy_vdd m2_copy_vdd sg13_hv_pmos w=27.2u l=0.5u ng=17 m=1
+Xm2_sat_load_n m2_copy_ln m2_copy_vgl m2_copy_vdd m2_copy_vdd sg13_hv_pmos w=27.2u l=0.5u ng=17 m=1
+
 * copy Rprobe to read its value at this corner
 Xrprobe rprobe 0 vss rppd w=2e-6 l=1.4e-6 m=1 b=0
 Vrprobe rprobe 0 dc 0 ac 1
@@ -263,6 +347,11 @@ save m2_outp m2_outn m2_gp m2_gn m2_xp m2_xn m2_cmo m2_cmi xm2_amp.cy xm2_amp.vg
 save i(vdda_m1) i(vm1_tail) i(vm1_stage2) i(vm1_casc) i(vm1_cmfb) i(vm1_probep) i(vm1_proben) i(vm1_probecm)
 save i(vdda_m2) i(vm2_tail) i(vm2_stage2) i(vm2_casc) i(vm2_cmfb) i(vm2_probep) i(vm2_proben) i(vm2_probecm)
 save i(vrprobe)
+foreach c m1 m2
+  foreach n vdd tail src dp dn o1p o1n lp ln
+    save {$c}_copy_{$n}
+  end
+end
 
 * find the operating point with the bench DC paths
 op
@@ -279,6 +368,43 @@ foreach c m1 m2
   print itail_ua istage2_ua icasc_ua icmfb_ua
   let ok_{$c} = abs(vocm_op_mv) lt 50
 end
+
+* read the saturation margins of the first-stage stack from the replicas
+let smallest_mv = 1e6
+set smallest_at = none
+foreach c m1 m2
+  let vds_tail = v({$c}_copy_tail)
+  let vds_select = v({$c}_copy_src) - v({$c}_copy_tail)
+  let vds_pair_p = v({$c}_copy_dp) - v({$c}_copy_src)
+  let vds_pair_n = v({$c}_copy_dn) - v({$c}_copy_src)
+  let vds_ncasc_p = v({$c}_copy_o1p) - v({$c}_copy_dp)
+  let vds_ncasc_n = v({$c}_copy_o1n) - v({$c}_copy_dn)
+  let vds_pcasc_p = v({$c}_copy_lp) - v({$c}_copy_o1p)
+  let vds_pcasc_n = v({$c}_copy_ln) - v({$c}_copy_o1n)
+  let vds_load_p = v({$c}_copy_vdd) - v({$c}_copy_lp)
+  let vds_load_n = v({$c}_copy_vdd) - v({$c}_copy_ln)
+  foreach dev tail pair_p pair_n ncasc_p ncasc_n
+    let vdsat_{$dev} = @n.x{$c}_sat_{$dev}.nsg13_hv_nmos[vdss]
+  end
+  foreach dev pcasc_p pcasc_n load_p load_n
+    let vdsat_{$dev} = @n.x{$c}_sat_{$dev}.nsg13_hv_pmos[vdss]
+  end
+  let vds_mv = 1000*vds_select
+  echo "$c select switch, in triode by design: Vds $&vds_mv mV"
+  foreach dev tail pair_p pair_n ncasc_p ncasc_n pcasc_p pcasc_n load_p load_n
+    let vds_mv = 1000*vds_{$dev}
+    let vdsat_mv = 1000*vdsat_{$dev}
+    let margin_mv = vds_mv - vdsat_mv
+    echo "$c $dev: Vds $&vds_mv mV, Vdsat $&vdsat_mv mV, margin $&margin_mv mV"
+    if margin_mv lt smallest_mv
+      let smallest_mv = margin_mv
+      set smallest_at = "$c $dev"
+    end
+  end
+end
+let sat_margin_mv = smallest_mv
+print sat_margin_mv
+echo "smallest saturation margin: $smallest_at"
 
 * inject into the differential loop, voltage then current
 foreach c m1 m2
