@@ -5,7 +5,9 @@ Shared amplifier with bias, CMFB and both MDACs held in each amplify phase
 * solve with KLU, twice as fast as the default solver at this size; 1 Tohm from
 * every node to ground, as in the whole-converter benches, for the switched nodes
 * that float while their switches are off
-.option klu rshunt=1e12
+* The direct Newton step of the operating point fails here every time, so each of
+* the eight operating points goes straight to gmin stepping (noopiter).
+.option klu rshunt=1e12 noopiter
 
 .param tper = {100n*(1 + 3*lp)}
 .param tstep = {8.1*tper}
@@ -171,7 +173,7 @@ Im1_probeli 0 xm1_amp.cy dc 0 ac 0
 Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
 Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
 
-* replicas of the first-stage stack on the cell's own node voltages, pair 1
+* copy the first-stage stack onto replicas, pair 1, from the cell's own node voltages
 * Each replica has the size of its device in xschem/amp.sch, and only ports and
 * labelled inner nets are copied, so the margins can be read from an extracted amp.
 Em1_copy_vdd m1_copy_vdd 0 vdda_m1 0 1
@@ -299,7 +301,7 @@ Im2_probecm 0 m2_cmi dc 0 ac 0
 Im2_probelv xm2_amp.cy xm2_amp.vgl dc 0 ac 0
 Im2_probeli 0 xm2_amp.cy dc 0 ac 0
 
-* replicas of the first-stage stack on the cell's own node voltages, pair 2
+* copy the first-stage stack onto replicas, pair 2, from the cell's own node voltages
 Em2_copy_vdd m2_copy_vdd 0 vdda_m2 0 1
 Em2_copy_itail m2_copy_itail 0 m2_itail 0 1
 Em2_copy_gp m2_copy_gp 0 m2_gp 0 1

@@ -3,20 +3,20 @@ Amplifier tail ratios with bias and amp mismatch
 .param tstate = 2u
 .param edge = 0.5n
 
-* supplies and the range pin at the level shifter's output swing
+* supply the cells, range pin at the level shifter's output swing
 Vdda vdda 0 {vdd}
 Vss vss 0 0
 Vlph lph_src 0 {lowpower*vdd}
 Rlph lph_src lph 1k
 
-* bias with ammeters on the amp's reference inputs, and the CMFB's diode load
+* bias the amp through ammeters, with the CMFB's diode load on icmfb
 Xbias vdda vss lph btail bstage2 bcasc bcmfb bias
 Vm_tail btail itail 0
 Vm_stage2 istage2 bstage2 0
 Vm_casc bcasc icasc 0
 Xcmfb_diode bcmfb bcmfb vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 
-* amp with its own ground behind an ammeter
+* ground the amp through its own ammeter
 Vm_amp vss_amp 0 0
 Xamp vdda vss_amp gp gn gp gn outp outn q1 q2 cmfb itail istage2 icasc amp
 
@@ -33,7 +33,7 @@ Vcmfb cmfb 0 0
 Egp gp 0 vol = {1.5 + 0.5*(v(xamp.o1p) - v(xamp.o1n))}
 Egn gn 0 vol = {1.5 - 0.5*(v(xamp.o1p) - v(xamp.o1n))}
 
-* phases: MDAC1 amplifies, then MDAC2, then both pairs deselected
+* drive the phases: MDAC1 amplifies, then MDAC2, then neither pair is selected
 Vq1 q1_src 0 pwl(0 0 {tstate} 0 {tstate + edge} {vdd})
 Rq1 q1_src q1 50
 Vq2 q2_src 0 pwl(0 {vdd} {tstate} {vdd} {tstate + edge} 0 {2*tstate} 0 {2*tstate + edge} {vdd})
@@ -72,7 +72,7 @@ foreach range 0 1
   set tail2_$range = "$&tail2_ua"
 end
 
-* ratios and their errors against 0.85 and 0.25
+* compare the ratios with 0.85 and 0.25
 let tail_ratio = $tail2_0/$tail1_0
 let tail_ratio_low = $tail2_1/$tail1_1
 let range_ratio = $tail1_1/$tail1_0

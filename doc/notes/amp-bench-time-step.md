@@ -22,7 +22,7 @@ The run's deck was copied from its folder under `build/signoff/gavra.sim.amp/spe
 
 ## Fix
 
-Each latch of the two resetting flashes is pulled to one state through 1 kohm until 1 ns into the transient, as the latches of the evaluating flashes already were. FLASH2 in m1 holds comparators 1 to 4 fired and FLASH3 in m2 comparators 1 to 8 fired. The latches sit behind the set inverters, so the load on the amplifier's outputs is the same in either state. The tolerances and rshunt of the first round stay.
+Each latch of the two resetting flashes is pulled to one state through 1 kohm until 1 ns into the transient, as the latches of the evaluating flashes already were. FLASH2 in m1 holds comparators 1 to 4 fired and FLASH3 in m2 comparators 1 to 8 fired. The latches sit behind the set inverters, so the load on the amplifier's outputs is the same in either state. The tolerances and rshunt of the first round stay. Every operating point now skips the direct Newton step, which failed in each of them, and starts with gmin stepping (`noopiter`), which saves run time and moves no printed figure.
 
 ## Attempts
 
@@ -58,16 +58,29 @@ Third round, at ss_cold, lp = 0, from the run folder of `signoff sim signoff/gav
 
 From the schematic, `signoff sim signoff/gavra.toml amp --corner C` for each corner, with both ranges in one command. Each figure is the worse of the two copies (m1 with MDAC1, m2 with MDAC2), and cm_pm_deg the worse of the output loop and the first-stage loop.
 
-| Corner | lp | gain_db | pm_deg | cm_pm_deg | Core-minutes |
-|---|---|---|---|---|---|
-| tt | 0 | 101.15 | 77.78 | 90.14 | 8.8 for both ranges |
-| tt | 1 | 103.79 | 75.23 | 89.78 | |
-| ss_cold | 0 | 101.81 | 78.63 | 90.12 | 8.7 for both ranges |
-| ss_cold | 1 | 103.97 | 76.15 | 89.64 | |
-| ff_hot | 0 | 94.21 | 76.81 | 90.19 | 8.2 for both ranges |
-| ff_hot | 1 | 100.48 | 74.35 | 89.91 | |
+| Corner | lp | gain_db | pm_deg | cm_pm_deg |
+|---|---|---|---|---|
+| tt | 0 | 101.15 | 77.78 | 90.14 |
+| tt | 1 | 103.79 | 75.23 | 89.78 |
+| ss_cold | 0 | 101.81 | 78.63 | 90.12 |
+| ss_cold | 1 | 103.97 | 76.15 | 89.64 |
+| ff_hot | 0 | 94.21 | 76.81 | 90.19 |
+| ff_hot | 1 | 100.48 | 74.35 | 89.91 |
 
-The limits are 66 dB, 55 deg and 45 deg. The core-minutes are the user time of each `signoff sim` command, with two runs side by side and other simulations sharing the eight cores.
+The limits are 66 dB, 55 deg and 45 deg.
+
+## Run time
+
+The CI run of commit 3f9b056 took 22 core-minutes for the six runs, with the run at ss_cold, lp = 0 stopped after 4% of its transient. The transient is about 60% of a run, so that run now costs about 2 core-minutes more. Two pairs of copies of the ff_hot, lp = 0 deck, each pair run side by side directly in ngspice, gave these CPU times:
+
+| Deck | CPU time |
+|---|---|
+| before the fix | 258 s |
+| with the latch holds and the replicas | 261 s |
+| with the latch holds and the replicas | 259 s |
+| the same with noopiter (kept) | 241 s |
+
+With noopiter, the six runs should take about 22.5 core-minutes in CI, close to the 22 of commit 3f9b056. On this machine, shared with other simulations, one `signoff sim ... amp --corner C` (two runs side by side) took 8.2 to 9.9 core-minutes, and the same deck's time varied by 15% from one run to the next, so these times are no better than that.
 
 ## Saturation margins of the first stage
 
