@@ -18,13 +18,13 @@ MERGED := build/layout/amp_merged.spice
 
 .PHONY: all netlist cosim layout layout-png venv unit adc10 adc2p5 test crossings clean
 
-all: netlist cosim layout venv
+all: netlist cosim layout $(MERGED) venv
 
 netlist: $(NETLISTS)
 
 cosim: $(COSIM)
 
-layout: $(LAYOUT) $(MERGED)
+layout: $(LAYOUT)
 
 venv: $(VENV)/done
 

@@ -283,9 +283,9 @@ set base [channel $top]
 set devices {}
 foreach letter [split [string repeat ABBA 3] ""] {
     if {$letter eq "A"} {
-        lappend devices {Mskp 4 1 3 outp cmfb vss}
+        lappend devices {Mskp 2 1 6 outp cmfb vss}
     } else {
-        lappend devices {Mskn 4 1 3 outn cmfb vss}
+        lappend devices {Mskn 2 1 6 outn cmfb vss}
     }
 }
 lappend devices {Mcnb1 10 0.5 4 vcn vcn vcn2} {Mcnb2 10 0.5 4 vcn2 vcn2 vcn3} {Mcnb3 10 0.5 4 vcn3 vcn3 vss}

@@ -11,11 +11,11 @@ The rows are listed from the bottom. Every MOS row sits between two tap strips (
 | 0 | Ccp, Ccn (22.9 um square), Rzp, Rzn, Rprobe | left to right |
 | 1 | tail array: Mtref, Mtail1 to Mtail20, then Msw15, Mdta, Mdtb, Mcd, Mcm, M2, M4 | 21 units of 4/1 u between two dummies; Mtref at the centre (10), the tail15 units at 3, 11 and 16, so every group has its centroid at 10 |
 | 2 | input pairs, then Msel1, Msel2, Mcnp, Mcnn | 24 fingers of 10/0.6 u in ABCDDCBA three times (A Min1p, B Min1n, C Min2p, D Min2n) between two dummies |
-| 3 | Mskp, Mskn, Mcnb1 to Mcnb3, Mda1, Mda2, Mdb2, Mdb1 | sinks in ABBA three times, 3 fingers of 4/1 u a unit |
+| 3 | Mskp, Mskn, Mcnb1 to Mcnb3, Mda1, Mda2, Mdb2, Mdb1 | sinks in ABBA three times, 6 fingers of 2/1 u a unit |
 | 4 | PMOS load array, then Mdx, Mdy, Mcpb, Mcps, Mrep, M1, M3 | 40 fingers of 1.6/0.5 u between two dummies; Mlsp at 4, 21, 33 and Mlsn at 35, 18, 6; Mlp and Mln alternate, mirrored about the centre, with one of each at 19 and 20 |
 | 5 | M2p, M2n, Mcpp, Mcpn, Mlswp, Mlswn | second stage in ABBA three times, 6 fingers of 6/0.45 u a unit; cascodes ABBA |
 
-Dummies have gate, drain and source on the row's supply, so LVS drops them. The sinks are drawn as 18 fingers of 4 u a side where the schematic has 36 of 2 u, for the same W and L in half the row. Mcnb1 to Mcnb3 are four fingers of 10 u, and Msel1 and Msel2 two of 10 u. LVS merges the parallel fingers.
+Dummies have gate, drain and source on the row's supply, so LVS drops them. The sinks are 36 fingers of 2 u a side, as in the schematic, so that they match the 2 u replica in the cmfb cell. Mcnb1 to Mcnb3 are four fingers of 10 u, and Msel1 and Msel2 two of 10 u. LVS merges the parallel fingers.
 
 ## Results
 
@@ -24,8 +24,8 @@ From `signoff run signoff/amp.toml` on the extracted layout:
 | Figure | Value |
 |---|---|
 | DRC (kit KLayout deck) | no violation |
-| LVS | 67 devices and 14 ports match |
-| amp.area_um2 | 15173 |
+| LVS | match (14 ports) |
+| amp.area_um2 | 20196 |
 | amp.wiring_fF | 1488 |
 | Open-loop gain, MDAC1 load, lp = 0 | 101.6 dB (tt), 102.5 dB (ss_cold), 94.5 dB (ff_hot) |
 | amp_layout_via | caught by LVS |
@@ -43,3 +43,7 @@ The gain comes from `tb/amp_open_loop.sp`, which holds MDAC1 in its amplify phas
 **Resistors not extracted.** The first LVS found no rppd: Magic writes the resistors without EXTBlock (111/0). `layout/extblock.py` adds EXTBlock over each resistor's poly, grown by 0.18 um, after Magic has written the GDS.
 
 **Spec row with undrawn neighbours.** With bias, cmfb, mdac, ladder, comparator and preamp listed as cells without layout, the gain row failed because its bench held cells that were not drawn, although the figure met. The configuration now lists the amp alone, and the bench includes the neighbours' netlists from their schematics.
+
+**Sinks unlike their replica.** A first version drew the second-stage sinks as 18 fingers of 4 u a side, which LVS accepts as the schematic's 36 of 2 u. PSP gives a wide finger more current per micron than a narrow one, so the sinks no longer tracked the 2 u replica that sets the common-mode loop's nominal control voltage. The amp bench on the extracted amp (`signoff sim signoff/gavra.toml amp --corner tt`) read an operating-point output common mode of +9 to +13 mV (-0.02 mV on the schematic), and a tt converter run read +13.7 mV at its first sample. With the sinks redrawn as 36 fingers of 2 u the same amp bench reads -1.9 to -5.9 mV at lp = 0 and -6.5 to -7.7 mV at lp = 1. The row is longer, so the cell grew from 15173 to 20196 um2.
+
+**Every finger a device.** Magic extracts each finger of a generator cell as its own device, 299 in the amp against 67 instances in the schematic. A tt converter run at 10 MS/s with that netlist took 26.7 min against 19.5 min with the schematic amp. `layout/merge_parallel.py` merges the fingers that share model, length, gate, bulk and the same two source and drain nets into one device with the summed width, finger count and junction areas, drops the dummies whose four terminals sit on one net, and keeps every extracted capacitor. `make all` writes that netlist from `signoff extract`, and `signoff/gavra.toml` takes it as the amp's extraction.
