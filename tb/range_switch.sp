@@ -1,6 +1,63 @@
-Bias currents after the range pin toggles
-.param fs=10e6 vctl_nom=0.908
-.include $ROOT/tb/sources.spice
+Bias and amplifier currents after a range change
+.option rshunt=1e12
+.option klu
+.param vctl_nom=0.908
+
+* range changes, each on a cycle boundary of both clock rates
+.param period_high=100n period_low=400n
+.param t_low=1u t_high=6.2u t_end=11.2u
+.param edge=0.5n gap=2n early=1.5n
+.param width_high={period_high/2 - gap - 2*edge}
+.param width_low={period_low/2 - gap - 2*edge}
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+* references, each through 20 ohm with 1 nF
+Vrefp vrefp_source 0 2.1
+Rrefp vrefp_source vrefp 20
+Crefp vrefp 0 1n
+Vrefn vrefn_source 0 0.9
+Rrefn vrefn_source vrefn 20
+Crefn vrefn 0 1n
+Vvcm vcm_source 0 1.5
+Rvcm vcm_source vcm 20
+Cvcm vcm 0 1n
+
+* phases at 10 MS/s, then 2.5 MS/s from t_low, then 10 MS/s again from t_high
+* Each rate has its own pulse source, delayed to its first cycle boundary, and the
+* bench switches between them one edge after a boundary, where both stand at the
+* same level. Every phase starts high, as in tb/sources.spice.
+Vq1_first q1_first 0 pulse({vdd} 0 {edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
+Vq1_low q1_low 0 pulse({vdd} 0 {t_low + edge + width_low} {edge} {edge} {period_low - width_low - 2*edge} {period_low})
+Vq1_back q1_back 0 pulse({vdd} 0 {t_high + edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
+Bq1 q1_source 0 v = time < {t_low + edge} ? v(q1_first) : (time < {t_high + edge} ? v(q1_low) : v(q1_back))
+Rq1 q1_source q1 50
+
+Vq2_first q2_first q2_start pulse(0 {vdd} {period_high/2} {edge} {edge} {width_high} {period_high})
+Vq2_start q2_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
+Vq2_low q2_low 0 pulse(0 {vdd} {t_low + period_low/2} {edge} {edge} {width_low} {period_low})
+Vq2_back q2_back 0 pulse(0 {vdd} {t_high + period_high/2} {edge} {edge} {width_high} {period_high})
+Bq2 q2_source 0 v = time < {t_low + edge} ? v(q2_first) : (time < {t_high + edge} ? v(q2_low) : v(q2_back))
+Rq2 q2_source q2 50
+
+Vq1e_first q1e_first 0 pulse({vdd} 0 {edge + width_high - early} {edge} {edge} {period_high - width_high + early - 2*edge} {period_high})
+Vq1e_low q1e_low 0 pulse({vdd} 0 {t_low + edge + width_low - early} {edge} {edge} {period_low - width_low + early - 2*edge} {period_low})
+Vq1e_back q1e_back 0 pulse({vdd} 0 {t_high + edge + width_high - early} {edge} {edge} {period_high - width_high + early - 2*edge} {period_high})
+Bq1e q1e_source 0 v = time < {t_low + edge} ? v(q1e_first) : (time < {t_high + edge} ? v(q1e_low) : v(q1e_back))
+Rq1e q1e_source q1e 50
+
+Vq2e_first q2e_first q2e_start pulse(0 {vdd} {period_high/2} {edge} {edge} {width_high - early} {period_high})
+Vq2e_start q2e_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
+Vq2e_low q2e_low 0 pulse(0 {vdd} {t_low + period_low/2} {edge} {edge} {width_low - early} {period_low})
+Vq2e_back q2e_back 0 pulse(0 {vdd} {t_high + period_high/2} {edge} {edge} {width_high - early} {period_high})
+Bq2e q2e_source 0 v = time < {t_low + edge} ? v(q2e_first) : (time < {t_high + edge} ? v(q2e_low) : v(q2e_back))
+Rq2e q2e_source q2e 50
+
+* range pin, toggled with the clock rate
+Vlp lp_source 0 pwl(0 0 {t_low} 0 {t_low + edge} {vddl} {t_high} {vddl} {t_high + edge} 0)
+Rlp lp_source lp 50
 
 * input at mid-scale
 Vinp vinp_source 0 1.5
@@ -26,11 +83,6 @@ Rt2_2 decide_high t2_2 1k
 Rt1_1 decide_high t1_1 1k
 Rt2_1 decide_high t2_1 1k
 
-* range pin: high range, low range after t_low, high again after t_high
-.param t_low=1u t_high=6.05u t_end=11u
-Vlp lp_source 0 pwl(0 0 {t_low} 0 {t_low + edge} {vddl} {t_high} {vddl} {t_high + edge} 0)
-Rlp lp_source lp 50
-
 * range shifter, bias and the clocked amplifier with both MDACs
 xshift_up vdda vddl 0 lp lph shift_up
 xbias vdda 0 lph bias_tail bias_stage2 bias_casc bias_cmfb bias
@@ -43,24 +95,53 @@ xcmfb vdda 0 outp outn vcm cmfb q1 q2 icmfb cmfb
 xmdac1 vdda 0 vinp vinn x1p x1n outp outn t1_7 t1_6 t1_5 t1_4 t1_3 t1_2 t1_1 vrefp vrefn vcm q1 q1e q2 mdac
 xmdac2 vdda 0 outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vrefp vrefn vcm q2 q2e q1 mdac
 
-* KLU for speed; the relaxed tolerances of the converter bench stalled at ss_cold
-.option klu
+* replicas of the amplifier's own current devices on copies of its node voltages
+* None of these currents reaches a port, and an ammeter inside the cell would not
+* survive extraction, so each replica sees the labelled nets and ports of the
+* cell through unity buffers and loads none of them. Keep the sizes equal to
+* Mtail1, Mlp, Mln, Mskp and Mskn in xschem/amp.sch. One tail unit is read, and
+* each of the 17 units that conduct in both amplify phases carries its current.
+Etail_gate tail_gate 0 iamp_tail 0 1
+Etail_drain tail_drain 0 xamp.tail 0 1
+Vm_amp_tail tail_drain tail_replica 0
+Xtail_replica tail_replica tail_gate 0 0 sg13_hv_nmos w=4u l=1u ng=1
+Eload_gate load_gate 0 xamp.vgl 0 1
+Eload_p_drain load_p_drain 0 xamp.lp 0 1
+Vm_amp_load_p load_p_replica load_p_drain 0
+Xload_p_replica load_p_replica load_gate vdda vdda sg13_hv_pmos w=27.2u l=0.5u ng=17
+Eload_n_drain load_n_drain 0 xamp.ln 0 1
+Vm_amp_load_n load_n_replica load_n_drain 0
+Xload_n_replica load_n_replica load_gate vdda vdda sg13_hv_pmos w=27.2u l=0.5u ng=17
+Esink_gate sink_gate 0 cmfb 0 1
+Esink_p_drain sink_p_drain 0 outp 0 1
+Vm_amp_sink_p sink_p_drain sink_p_replica 0
+Xsink_p_replica sink_p_replica sink_gate 0 0 sg13_hv_nmos w=72u l=1u ng=36
+Esink_n_drain sink_n_drain 0 outn 0 1
+Vm_amp_sink_n sink_n_drain sink_n_replica 0
+Xsink_n_replica sink_n_replica sink_gate 0 0 sg13_hv_nmos w=72u l=1u ng=36
 
 .ic v(cmfb)={vctl_nom}
 
-* read at the end of the MDAC1 amplify phase: 2 us after each toggle, and at the end of each range
-.param amplify_end={period/2 + edge + pulse_width}
-.csparam t_low_2us={(ceil((t_low + 2u)/period) - 1)*period + amplify_end}
-.csparam t_high_2us={(ceil((t_high + 2u)/period) - 1)*period + amplify_end}
-.csparam t_high_first={(floor(t_low/period) - 1)*period + amplify_end}
-.csparam t_low_final={(floor(t_high/period) - 1)*period + amplify_end}
-.csparam t_high_final={(floor(t_end/period) - 1)*period + amplify_end}
-.csparam tstop={t_end}
+* read at the end of the MDAC1 amplify phase
+* 2 us is a whole number of cycles at both rates, so the last amplify phase that
+* ends within 2 us of a toggle ends one gap and one edge before it.
+.csparam t_low_v={t_low} t_high_v={t_high} t_end_v={t_end}
+.csparam period_high_v={period_high} period_low_v={period_low} lag={gap + edge}
 
 .control
-save i(vm_tail) i(vm_stage2) i(vm_casc) i(vm_cmfb)
-tran 1n $&tstop
-foreach current tail stage2 casc cmfb
+save i(vm_tail) i(vm_stage2) i(vm_casc) i(vm_cmfb) i(vm_amp_tail) i(vm_amp_load_p) i(vm_amp_load_n) i(vm_amp_sink_p) i(vm_amp_sink_n) v(outp) v(outn) v(vcm)
+tran 1n $&t_end_v
+
+* output common mode against VCM
+let vocm = (v(outp) + v(outn))/2 - v(vcm)
+
+* currents at the end of each range and 2 us after each toggle
+let t_high_first = t_low_v - lag
+let t_low_2us = t_low_v + 2e-6 - lag
+let t_low_final = t_high_v - lag
+let t_high_2us = t_high_v + 2e-6 - lag
+let t_high_final = t_end_v - lag
+foreach current tail stage2 casc cmfb amp_tail amp_load_p amp_load_n amp_sink_p amp_sink_n
   meas tran high_first_$current find i(vm_$current) at=$&t_high_first
   meas tran low_2us_$current find i(vm_$current) at=$&t_low_2us
   meas tran low_final_$current find i(vm_$current) at=$&t_low_final
@@ -68,14 +149,69 @@ foreach current tail stage2 casc cmfb
   meas tran high_final_$current find i(vm_$current) at=$&t_high_final
   let to_low = 100*abs(low_2us_$current/low_final_$current - 1)
   let to_high = 100*abs(high_2us_$current/high_final_$current - 1)
-  let ratio = low_final_$current/high_final_$current
-  let ratio_error = 100*abs(ratio/0.25 - 1)
   let high_ua = 1e6*high_final_$current
   let low_ua = 1e6*low_final_$current
-  echo "bias current $current: $&high_ua uA high, $&low_ua uA low"
+  echo "current $current: $&high_ua uA high, $&low_ua uA low"
   echo "settle_error_pct = $&to_low"
   echo "settle_error_pct = $&to_high"
-  echo "ratio_error_pct = $&ratio_error"
+end
+
+* bias cell outputs: low range against one quarter of the high range before and after
+foreach current tail stage2 casc cmfb
+  let ratio_first = 100*abs(low_final_$current/high_first_$current/0.25 - 1)
+  let ratio_final = 100*abs(low_final_$current/high_final_$current/0.25 - 1)
+  echo "ratio_error_pct = $&ratio_first"
+  echo "ratio_error_pct = $&ratio_final"
+end
+
+* output common mode 2 us after each toggle
+meas tran vocm_low_2us find vocm at=$&t_low_2us
+meas tran vocm_high_2us find vocm at=$&t_high_2us
+meas tran vocm_low_final find vocm at=$&t_low_final
+meas tran vocm_high_final find vocm at=$&t_high_final
+let vocm_mv = 1000*vocm_low_2us
+echo "vocm_2us_mv = $&vocm_mv"
+let vocm_mv = 1000*vocm_high_2us
+echo "vocm_2us_mv = $&vocm_mv"
+let vocm_low_mv = 1000*vocm_low_final
+let vocm_high_mv = 1000*vocm_high_final
+echo "output common mode settled at $&vocm_low_mv mV low, $&vocm_high_mv mV high"
+
+* count conversions after each toggle until all is settled
+* A conversion is counted invalid until, at the end of its MDAC1 amplify phase,
+* the output common mode is within 5 mV of its settled value and every current
+* above is within 1% of its final value.
+let starts = vector(2)
+let starts[0] = t_low_v
+let starts[1] = t_high_v
+let periods = vector(2)
+let periods[0] = period_low_v
+let periods[1] = period_high_v
+let stops = vector(2)
+let stops[0] = t_high_v
+let stops[1] = t_end_v
+foreach range 0 1
+  let which = $range
+  let period = periods[$range]
+  let cycle = 0
+  let invalid = 0
+  let at = starts[$range] + period - lag
+  while at < stops[$range]
+    meas tran vocm_now find vocm at=$&at
+    let settled = vocm_low_final*(1 - which) + vocm_high_final*which
+    let bad = abs(vocm_now - settled) gt 5e-3
+    foreach current tail stage2 casc cmfb amp_tail amp_load_p amp_load_n amp_sink_p amp_sink_n
+      meas tran now find i(vm_$current) at=$&at
+      let settled = low_final_$current*(1 - which) + high_final_$current*which
+      let bad = bad or (abs(now/settled - 1) gt 0.01)
+    end
+    let cycle = cycle + 1
+    if bad > 0
+      let invalid = cycle
+    end
+    let at = starts[$range] + (cycle + 1)*period - lag
+  end
+  echo "invalid_conversions = $&invalid"
 end
 .endc
 .end

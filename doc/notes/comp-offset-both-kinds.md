@@ -1,0 +1,35 @@
+# Comparator offset bench for both comparator kinds
+
+The converter uses two comparator kinds. FLASH1 and FLASH2 use the bare StrongARM comparator, seven each, on the tap pairs of a 3-bit flash. FLASH3 puts a preamplifier in front of each of its fifteen comparators. The comp_offset bench (`tb/comp_offset.sp`) measures one comparator of each flash at its outermost tap pair, in the surroundings that the comparator has in the converter.
+
+| Comparator | Taps | Clock | Source |
+|---|---|---|---|
+| FLASH1 comparator 7, bare | tap14, tap2 | falling edge of q1, through the 3-bit flash's clock inverter | 200 ohm a side, with MDAC1's sampling switches and capacitors on the same input |
+| FLASH2 comparator 7, bare | tap14, tap2 | falling edge of q2, through the 3-bit flash's clock inverter | amplifier output stand-in, 200 ohm and 1.4 pF a side |
+| FLASH3 comparator 15, with preamplifier | tap15, tap1 | falling edge of q1e, through the 4-bit flash's clock inverter | amplifier output stand-in, 200 ohm and 1.4 pF a side |
+
+The phases come from the bench sources at 10 MS/s. Each comparator has its own ladder, so that the three searches do not meet in the taps, and its threshold is the tap difference of that ladder at rest.
+
+## Search
+
+All three comparators are searched at once by bisection, one trial decision each per transient run. The window is ±0.2 V around the tap difference and the search takes 12 runs, so the trip point is known to 0.1 mV. Every run makes two decisions. The earlier one is made at the edge of the window, on the opposite side of the trip point to the decision that ended the previous run, and the input then steps to the trial value (for FLASH2 and FLASH3 about 17 ns before the decision, when the residue has settled). Every trial decision therefore follows an opposite decision, an input step and a reset, so the settling of the input and of the preamplifier and any memory of the latch enter the trip point. A comparator whose trip point lies outside the window prints no offset, and its run fails.
+
+MDAC1 is not instantiated for FLASH1. The bench carries a replica of its sampling network with the devices of `xschem/mdac.sch` (eight switches and capacitors a side, the top-plate switches on q1e), because the whole MDAC cell made each run about three times slower. The replica resets its capacitors to VCM in q2 in place of the references, so the charge that they return to the input when q1 rises has the right size but not the code dependence.
+
+## Figures
+
+The row comp_offset takes one value a sample, so `offset_mv` carries FLASH2's comparator, which had the larger sigma of the two bare comparators at tt. The bench also prints `offset_flash1_mv`, `offset_flash2_mv` and `offset_preamp_mv`, and the project rows comp_offset_flash1 and comp_offset_preamp hold the other two at the same 15 mV limit. Printing all three under `offset_mv` was tried first, and `signoff sim` then reported the row as not measured ("a statistic needs one value a sample").
+
+Thirty mismatch samples from the schematic (`signoff sim signoff/gavra.toml comp_offset --corner tt --samples 30`, on the working tree before the print was split) gave these sigmas:
+
+| Comparator | Sigma at tt |
+|---|---|
+| FLASH1, bare | 9.41 mV |
+| FLASH2, bare | 9.72 mV |
+| FLASH3, with preamplifier | 4.57 mV |
+
+The earlier bench measured FLASH3 alone, with both decisions of a run on the same side, and read 3.79 mV at tt.
+
+Many offsets repeat exactly across samples (for example ±2.10 mV and ±4.15 mV for FLASH3). These are the one-third and two-thirds points of a bisection interval of 6.25 mV. The trip point after a decision below differs from the one after a decision above by more than that, so the search alternates and settles between the two. The figure is therefore a point within the decision memory of each comparator, not its mean.
+
+The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long.
