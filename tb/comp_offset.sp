@@ -1,6 +1,12 @@
 Comparator offset at the outermost tap pairs
 .param fs=10e6 vcm=1.5
 .include $ROOT/tb/sources.spice
+
+* looser absolute tolerances, as in the amp bench
+* Without them one mismatch sample at ff_hot stopped on "timestep too small" at
+* vrefp, just after FLASH2's decision.
+.option abstol=1e-10 vntol=1e-5 chgtol=1e-16
+
 .param vprev1=0.9 vd1=0.9 vprev2=0.9 vd2=0.9 vprev3=1.05 vd3=1.05
 
 * one ladder for each comparator, so that the three searches do not meet in the taps

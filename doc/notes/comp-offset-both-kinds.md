@@ -20,16 +20,20 @@ MDAC1 is not instantiated for FLASH1. The bench carries a replica of its samplin
 
 The row comp_offset takes one value a sample, so `offset_mv` carries FLASH2's comparator, which had the larger sigma of the two bare comparators at tt. The bench also prints `offset_flash1_mv`, `offset_flash2_mv` and `offset_preamp_mv`, and the project rows comp_offset_flash1 and comp_offset_preamp hold the other two at the same 15 mV limit. Printing all three under `offset_mv` was tried first, and `signoff sim` then reported the row as not measured ("a statistic needs one value a sample").
 
-Thirty mismatch samples from the schematic (`signoff sim signoff/gavra.toml comp_offset --corner tt --samples 30`, on the working tree before the print was split) gave these sigmas:
+Thirty mismatch samples from the schematic (`signoff sim signoff/gavra.toml comp_offset --corner CORNER --samples 30`) gave these sigmas. The tt and ss_cold runs used the deck before the print was split and before the tolerances below were added; the split changes no value.
 
-| Comparator | Sigma at tt |
-|---|---|
-| FLASH1, bare | 9.41 mV |
-| FLASH2, bare | 9.72 mV |
-| FLASH3, with preamplifier | 4.57 mV |
+| Comparator | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| FLASH1, bare | 9.41 mV | 9.37 mV | FF1 |
+| FLASH2, bare (row comp_offset) | 9.72 mV | 9.51 mV | FF2 |
+| FLASH3, with preamplifier | 4.57 mV | 4.74 mV | FF3 |
 
 The earlier bench measured FLASH3 alone, with both decisions of a run on the same side, and read 3.79 mV at tt.
 
-Many offsets repeat exactly across samples (for example ±2.10 mV and ±4.15 mV for FLASH3). These are the one-third and two-thirds points of a bisection interval of 6.25 mV. The trip point after a decision below differs from the one after a decision above by more than that, so the search alternates and settles between the two. The figure is therefore a point within the decision memory of each comparator, not its mean.
+In several samples the decisions alternate over the last runs of the search. That happens when the trial values lie between the trip point after a decision below and the one after a decision above. The search then ends at the one-third or two-thirds point of the interval that it held when the alternation began, so the same offsets repeat across samples (for example +2.10 mV for FLASH3 in four samples at tt, whose last five decisions alternate). In such a sample the figure is a point within the decision memory rather than the mean of the two trip points. Without mismatch at tt, two copies of the deck run by hand outside signoff, one with every earlier decision below and one with every earlier decision above, gave the same trip points for both bare comparators to within 0.1 mV, and FLASH3 trip points of +0.54 mV and -0.54 mV.
 
-The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long.
+The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long. With the machine shared by other runs, 30 samples took 20.1 core-minutes at tt, 19.9 at ss_cold and 20.3 at ff_hot, where two samples of the earlier bench took 30 s each at tt. The new bench costs about 1.3 times the earlier one, which puts a CI pass near 17 core-minutes against the earlier 13.
+
+## Time step at ff_hot
+
+The first ff_hot run of 30 samples lost sample 22: in its ninth run, the transient stopped at 98.8 ns, just after FLASH2's decision, on "timestep too small" with trouble at node vrefp. The deck read the decisions at the point where the transient stopped, and signoff voided the sample, so the row had no value at ff_hot. The deck now sets abstol = 0.1 nA, vntol = 10 uV and chgtol = 0.1 fC, as the amp bench does. Sample 22, run by hand from its deck, then completed with the same offsets as with a 0.1 ns step limit (-4.15, 12.06 and 3.96 mV).

@@ -34,5 +34,8 @@ Results from the schematic, `signoff sim signoff/gavra.toml range_switch --corne
 |---|---|---|---|---|---|
 | tt | 0.094 | 0.020 | -57.5 / -43.7 | -30.8 / -43.8 mV | 7 / 7 |
 | ss_cold | 0.088 | 0.0097 | -31.4 / -8.4 | -11.2 / -8.4 mV | 7 / 7 |
+| ff_hot | 0.118 | 0.084 | -78.7 / -63.6 | -40.0 / -63.6 mV | 8 / 8 |
 
-The bias outputs settle within 0.0002% in 2 us. The amplifier's own currents are slower, and the worst of them is the second-stage sink on `outn` 2 us after the change to the low range. After the change back to the high range, the second-stage sinks and the PMOS loads are 7.5% and 1.6% off in the first two conversions at tt (8.7% and 2.1% at ss_cold), and every current is within 1% from the third. The count is set by the output common mode. At tt it stands 268 mV below its settled value at the first conversion after the change to the low range and 287 mV above it after the change back, and its error falls by a little under half each cycle. A run at tt takes about 6 minutes of one core, and one at ss_cold about 7.
+The bias outputs settle within 0.0002% in 2 us. The amplifier's own currents are slower, and the worst of them is the second-stage sink on `outn` 2 us after the change to the low range. In the first conversions after a toggle, some currents are more than 1% off. After the change back to the high range, the second-stage sinks and the PMOS loads are 7.5% and 1.6% off in the first two conversions at tt (8.7% and 2.1% at ss_cold, 6.4% and 1.3% at ff_hot). After the change to the low range, only the sink on `outn` at ff_hot exceeds 1%, by 0.07%, in the first conversion. From the third conversion on, every current is within 1%, so the count is set by the output common mode. At tt it stands 268 mV below its settled value at the first conversion after the change to the low range and 287 mV above it after the change back (364 mV and 347 mV at ff_hot), and its error falls by a little under half each cycle.
+
+One run takes 6.2 minutes of one core at tt, 7.0 at ss_cold and 6.7 at ff_hot (timed with the machine shared by other runs), so the three corners of a CI pass take about 20 core-minutes.
