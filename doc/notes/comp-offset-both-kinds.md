@@ -20,19 +20,19 @@ MDAC1 is not instantiated for FLASH1. The bench carries a replica of its samplin
 
 The row comp_offset takes one value a sample, so `offset_mv` carries FLASH2's comparator, which had the larger sigma of the two bare comparators at tt. The bench also prints `offset_flash1_mv`, `offset_flash2_mv` and `offset_preamp_mv`, and the project rows comp_offset_flash1 and comp_offset_preamp hold the other two at the same 15 mV limit. Printing all three under `offset_mv` was tried first, and `signoff sim` then reported the row as not measured ("a statistic needs one value a sample").
 
-Thirty mismatch samples from the schematic (`signoff sim signoff/gavra.toml comp_offset --corner CORNER --samples 30`) gave these sigmas. The tt and ss_cold runs used the deck before the print was split and before the tolerances below were added; the split changes no value.
+Thirty mismatch samples from the schematic (`signoff sim signoff/gavra.toml comp_offset --corner CORNER --samples 30`) gave these sigmas. The tt and ss_cold runs used the deck before the print was split and before the tolerances below were added. The split changes no value, and those two corners have not been run again with the tolerances. The ff_hot figures come from the final deck.
 
 | Comparator | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| FLASH1, bare | 9.41 mV | 9.37 mV | FF1 |
-| FLASH2, bare (row comp_offset) | 9.72 mV | 9.51 mV | FF2 |
-| FLASH3, with preamplifier | 4.57 mV | 4.74 mV | FF3 |
+| FLASH1, bare | 9.41 mV | 9.37 mV | 9.48 mV |
+| FLASH2, bare (row comp_offset) | 9.72 mV | 9.51 mV | 10.05 mV |
+| FLASH3, with preamplifier | 4.57 mV | 4.74 mV | 4.46 mV |
 
 The earlier bench measured FLASH3 alone, with both decisions of a run on the same side, and read 3.79 mV at tt.
 
 In several samples the decisions alternate over the last runs of the search. That happens when the trial values lie between the trip point after a decision below and the one after a decision above. The search then ends at the one-third or two-thirds point of the interval that it held when the alternation began, so the same offsets repeat across samples (for example +2.10 mV for FLASH3 in four samples at tt, whose last five decisions alternate). In such a sample the figure is a point within the decision memory rather than the mean of the two trip points. Without mismatch at tt, two copies of the deck run by hand outside signoff, one with every earlier decision below and one with every earlier decision above, gave the same trip points for both bare comparators to within 0.1 mV, and FLASH3 trip points of +0.54 mV and -0.54 mV.
 
-The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long. With the machine shared by other runs, 30 samples took 20.1 core-minutes at tt, 19.9 at ss_cold and 20.3 at ff_hot, where two samples of the earlier bench took 30 s each at tt. The new bench costs about 1.3 times the earlier one, which puts a CI pass near 17 core-minutes against the earlier 13.
+The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long. With the machine shared by other runs, 30 samples run one at a time took 20.1 core-minutes at tt, 19.9 at ss_cold and 20.3 at ff_hot (before the tolerances), where two samples of the earlier bench took 30 s each at tt. The final deck at ff_hot, run two samples at a time, took 33.3 core-minutes of CPU time on the busier machine, which has not been separated from the effect of the tolerances. The new bench costs about 1.3 times the earlier one, which puts a CI pass near 17 core-minutes against the earlier 13.
 
 ## Time step at ff_hot
 
