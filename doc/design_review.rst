@@ -115,8 +115,8 @@ The plan was reviewed against the specification before design work started, by r
    * - 21
      - ``comp_offset`` measured FLASH3's preamplifier and latch alone. With the comparator's own devices at minimum size it read 5.6 mV and passed, while the same bare comparator in FLASH1 and FLASH2 has about five times that offset, so the planted fault had to sit on the preamplifier.
      - serious
-     - ``comp_offset`` measures both kinds at their outermost tap pairs, each with its own clock driver and source impedance, and prints both as ``offset_mv``. ``comparator_min_pair`` patches the comparator again.
-     - ``comp_offset`` (``offset_bare_mv``, ``offset_preamp_mv``), and the ``comparator_min_pair`` fault
+     - ``comp_offset`` measures the comparator 7 of FLASH1 and of FLASH2 and the comparator 15 of FLASH3 at their outermost tap pairs, each with its own clock driver and source. A row with a statistic takes one value a sample, so ``comp_offset`` reads the bare comparator of FLASH2 and two project rows hold the other two to the same 15 mV. ``comparator_min_pair`` patches the comparator again.
+     - ``comp_offset``, ``comp_offset_flash1``, ``comp_offset_preamp``, and the ``comparator_min_pair`` fault
    * - 22
      - The amp bench's clocked run stopped on a 6e-21 s step at ss_cold, lp = 0, so ``amp_gain``, ``amp_pm`` and ``amp_cm_pm`` had no value there.
      - serious
@@ -156,4 +156,4 @@ The plan was reviewed against the specification before design work started, by r
      - The 85/15 tail split and the quarter-current range are ratios of mirror units, and their mismatch had never been simulated.
      - minor
      - A fixed-seed operating-point bench of the bias and the amp prints both ratios.
-     - ``tail_ratio`` and ``range_ratio_match`` project rows (30 samples at tt, 3 sigma)
+     - ``tail_ratio_match`` and ``range_ratio_match`` project rows (30 samples at tt, mean and 3 sigma within 5%); ``range_ratio_match`` is not met and stands in ``signoff/pending``
