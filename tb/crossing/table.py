@@ -85,8 +85,9 @@ def main():
         "Every block's shortest bench runs once at each crossing of the process, supply, "
         "temperature and passive ranges that the specification allows, outside CI. "
         f"`make crossings` runs them from their own configuration, `{CONFIG}`, and this page "
-        f"comes from that run on commit {commit}, on the schematic of every cell that has "
-        "no layout key there and with nominal devices (no mismatch).",
+        f"comes from that run on commit {commit}. The amp is simulated from its drawn "
+        "layout's extraction and every other cell from its schematic, with nominal "
+        "devices (no mismatch).",
         "",
         "| Crossing | MOS | Temperature | vdda | vddl | Passives |",
         "|---|---|---|---|---|---|",
