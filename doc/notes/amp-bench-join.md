@@ -11,7 +11,7 @@ Both flashes load the outputs in both copies, because the converter wires them t
 
 ## Latches at their metastable point
 
-In the first tt run of the joined bench (`signoff sim signoff/gavra.toml amp --corner tt`), the operating point left comparators 7 to 9 of FLASH3 in m1 and comparator 4 of FLASH2 in m2 with both latch outputs near 1.6 V and tail current flowing. Their clock is in the evaluate phase, and the latch's symmetric solution is a valid DC solution that dynamic gmin stepping finds. With KLU the same happened to 8 of the 15 latches of FLASH3 and 3 of the 7 of FLASH2. A `.nodeset` on the latch outputs did not help, since the direct Newton step always fails and gmin stepping does not keep the nodeset. The bench now pulls one side of each of these latches to vss through 1 kohm until 1 ns into the transient, so that the comparators up to mid-scale hold fired and the rest do not. The gain, bandwidth, margin and slew figures of the next tt run moved by less than 1%.
+In the first tt run of the joined bench (`signoff sim signoff/gavra.toml amp --corner tt`), the operating point left comparators 7 to 9 of FLASH3 in m1 and comparator 4 of FLASH2 in m2 with both latch outputs near 1.6 V and tail current flowing. Their clock is in the evaluate phase, and the latch's symmetric solution is a valid DC solution that dynamic gmin stepping finds. With KLU the same happened to 8 of the 15 latches of FLASH3 and 3 of the 7 of FLASH2. A `.nodeset` on the latch outputs did not help, since the direct Newton step always fails and gmin stepping does not keep the nodeset. The bench now pulls one side of each of these latches to vss through 1 kohm until 1 ns into the transient, so that the comparators up to mid-scale hold fired and the rest do not. The gain, bandwidth, margin and slew figures of the next tt run moved by less than 1%. The flashes in reset (FLASH2 in m1, FLASH3 in m2) have the same balanced start in their output latches, and those latches are pulled to one side the same way (amp bench time-step note).
 
 ## Run time
 
