@@ -20,32 +20,25 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-All figures below come from the schematic (the converter benches simulate every block, the amp included, from its schematic), from the CI run of commit 3f9b056 (`.ci/run` on a clean clone, empty HOME), unless the row says otherwise. Worst value over the corners tt, ss_cold and ff_hot, where the specification asks for corners.
+Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot.
 
-| Row | Limit | Figure | Met |
-|---|---|---|---|
-| sndr_10_typ (tt) | at least 45 dB | 48.56 dB (SFDR 57.8 dB) | yes |
-| sndr_10 | at least 43 dB | 48.22 dB at ff_hot (49.61 at ss_cold) | yes |
-| sndr_2p5 | at least 43 dB | 48.55 dB at tt (49.54 at ss_cold, 48.61 at ff_hot) | yes |
-| power_10 (tt) | at most 10 mW | 5.11 mW | yes |
-| power_2p5 (tt) | at most 3.5 mW | 2.28 mW | yes |
-| amp_gain | at least 66 dB | 94.2 dB or more in the AC part of all six runs; the clocked part of the run at ss_cold, lp = 0 stopped, so that run gives no value | open (pending) |
-| amp_pm | at least 55 deg | 74.3 deg or more in the AC part of all six runs; same stop | open (pending) |
-| amp_cm_pm | at least 45 deg | 89.6 deg or more in the AC part of all six runs; same stop | open (pending) |
-| mdac_gain_error | within ±0.6 % | 0.276 % (3 sigma of 20 samples) | yes |
-| comp_offset | at most 15 mV | 3.79 mV (sigma of 30 samples, tt) | yes |
-| range_switch | at most 1 % | 0.0035 % | yes |
-| bias_startup | at most 10 us | 0.33 us at ss_cold | yes |
-| range_ratio (project row) | at most 5 % | 0.087 % at ff_hot | yes |
-| model_agreement, logic rows | | not built yet | open (pending) |
+| Row | Limit | Figure | Source | Met |
+|---|---|---|---|---|
+@ROWS@
 
-The amp figures were read from the six run logs of that CI run. Both planted faults (startup_open, comparator_min_pair) failed their rows in the same CI run.
+Both circuit faults (startup_open, comparator_min_pair) failed their rows in that CI run, and the layout fault (amp_layout_via) failed LVS in `signoff/amp.toml`.
 
-A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason.
+A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason. The tail range ratio of the amp (range_ratio_match) is the one measured row that is not met. Its spread and its offset come from the tail mirror's single reference device, and the fix is a change to the amp that has not been made (matching note under `doc/notes/`).
+
+### Range change
+
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first @INVALID@ conversions after a range change are invalid (@INVALIDSRC@). Discard them.
 
 ## Sign-off
 
-The project is judged by `signoff`, a sign-off command that this project needs and does not contain. `signoff run signoff/gavra.toml` runs every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where matching matters, and holds each figure to the specification's limits. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project is judged by `signoff`, a sign-off command that this project needs and does not contain. `signoff run signoff/gavra.toml` runs every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where matching matters, and holds each figure to the specification's limits. `signoff run signoff/amp.toml` judges the drawn amp alone: DRC, LVS and its open-loop gain at the same corners. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+A row of the specification that takes a statistic over mismatch samples reads one value a sample, so comp_offset holds the bare comparator of FLASH2, and the project rows comp_offset_flash1 and comp_offset_preamp hold FLASH1's comparator and FLASH3's preamplifier and comparator to the same 15 mV.
 
 ## Using the IP
 
@@ -85,14 +78,17 @@ MDAC1 samples the input in q1 and amplifies in q2. The sampling instant is the f
 
 ### Layout
 
-The amp is the first drawn block. `layout/amp.tcl` places its devices in five MOS rows over a row of Miller capacitors and resistors, with the input pairs, the tail units and the PMOS load units each in one common-centroid array between dummies. The floorplan and the failures met on the way are in the amp layout note under `doc/notes/`.
+The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows over a row of Miller capacitors and resistors. The input pairs, the 17 + 3 tail units with their reference, and the 17 + 3 PMOS load units each sit in one common-centroid array between dummies, with the switched units spread through it. The floorplan and the failures met on the way are in the amp layout note under `doc/notes/`.
 
 ![amp layout](doc/amp_layout.png)
 
-| Figure | Value | Run |
+| Figure | Value | Source and run |
 |---|---|---|
-| Area | 15173 um2 | `signoff run signoff/amp.toml`, figure amp.area_um2 |
-| Open-loop gain, MDAC1 load, lp = 0 | 94.5 dB at ff_hot (101.6 at tt, 102.5 at ss_cold), at least 66 | same run, extracted layout |
+| Area | @AREA@ um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit @COMMIT@ |
+| DRC, LVS | no violation, match | same run |
+| Open-loop gain, MDAC1 load, lp = 0 | @OLGAIN@ | extracted amp, same run, at least 66 dB |
+
+The converter benches take the amp from `build/layout/amp_merged.spice`, which `make all` writes from `signoff extract`. Magic gives every finger its own device, and the merge joins the fingers that share their nets into one device with the summed width and junction areas. Every extracted capacitor is kept.
 
 ## Running
 
@@ -102,22 +98,25 @@ You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xsche
 |---|---|
 | `make adc10` | runs the whole converter at 10 MS/s at the typical corner, prints its SNDR and writes `build/adc10_spectrum.png` |
 | `make adc2p5` | the same at 2.5 MS/s |
-| `make test` | builds everything, runs the unit tests and `signoff run signoff/gavra.toml`, and prints the pending list; this is what `.ci/run` calls |
+| `make test` | builds everything, runs the unit tests, `signoff run signoff/amp.toml` and `signoff run signoff/gavra.toml`, and prints the pending list and the simulation time; this is what `.ci/run` calls |
 | `make layout` | draws the amp with Magic into `build/layout/amp.gds` |
 | `make layout-png` | redraws `doc/amp_layout.png` from that GDS |
-| `signoff run signoff/amp.toml` | DRC, LVS and the open-loop gain of the drawn amp at the three corners, and its planted layout fault |
-| `make crossings` | runs `shift_up` at ss and sf, -40 C, vdda = 3.6 V, vddl = 1.08 V, outside CI |
+| `make crossings` | runs every block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI, and writes `doc/crossings.md` |
+
+`make adc10` succeeds when the run has drawn its spectrum, and fails when the run itself fails. `signoff sim` also exits non-zero while a row of the bench has no value yet (model_agreement, until the model is built), and the target then says so after the figures.
 
 ### Run time
 
-One whole-converter run takes one core. Timed runs, from the schematic:
+One whole-converter run takes one core. In the CI run of commit @COMMIT@, `.ci/run` took @CIWALL@ min on 8 cores, and its simulations took @COREMIN@ core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
 
-- 10 MS/s at tt: 34.9 min (`signoff sim signoff/gavra.toml adc10 --corner tt`, alone).
-- 2.5 MS/s at ss_cold: 35.3 min (`signoff sim signoff/gavra.toml adc2p5 --corner ss_cold`, with up to seven other runs on the eight cores).
+| Part | Runs | Core-minutes |
+|---|---|---|
+@MINUTES@
 
-In the CI run of commit 3f9b056, the six whole-converter runs ran side by side in 33 to 36 min, and `.ci/run` took 46.7 min on 8 cores.
+A tt run at each rate on the schematic showed what the converter bench's step control costs and changes: 27.1 min and 48.558 dB before against 19.5 min and 48.519 dB after at 10 MS/s (one code of 128 moved by one LSB), and 29.0 min against 22.0 min at 2.5 MS/s with all 128 codes the same (converter run-time note under `doc/notes/`). `minutes` on the whole-converter benches is @MINUTESSET@, twice the @SLOWEST@ min of the slowest whole-converter run of the CI run.
 
 ## Documents
 
 - `doc/design_review.rst` holds the findings of the design review and the test or run that covers each.
+- `doc/crossings.md` holds every block's shortest bench at every crossing, from `make crossings`.
 - `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.

@@ -31,3 +31,15 @@ From the schematic, `signoff sim signoff/gavra.toml ratio_match --corner tt --sa
 | range, MDAC1 | 0.2551 (+2.06 %) | +2.88 % | 1.88 % | -2.76 % to +8.52 % | no |
 
 The same samples give the bias output (iamp_tail) a range ratio error of +0.09 % mean and 0.80 % sigma. Most of the spread and the offset of the amp's range ratio therefore come from the tail mirror. This run does not separate its causes, but two are expected. The mirror has one reference device (Mtref, 4 u / 1 u) against the whole array, and its Vt mismatch becomes a current error in proportion to gm/Id, which is larger at one quarter of the current. The reference also sits at Vds = Vgs while the tail units see the tail node, and that difference changes between the ranges. A larger reference, or several reference units spread through the tail array, would reduce both. That is a change to the amp and is not made here, so range_ratio_match stands in the pending list.
+
+## Attempts on the range ratio
+
+Each attempt changed the tail units and their reference together in a scratch copy of the schematic, kept W/L (so Vdsat and the mirror ratio stay), and ran `signoff sim signoff/gavra.toml ratio_match --corner tt --samples 30 --schematic -j 1`:
+
+| Tail units and Mtref | Split, mean and 3 sigma | Range ratio, mean | Range ratio, sigma | Range ratio, worst of mean ± 3 sigma | Met |
+|---|---|---|---|---|---|
+| 4 u / 1 u (as drawn) | -0.77 % to +0.87 % | +2.88 % | 1.88 % | +8.52 % | no |
+| 8 u / 2 u | -0.40 % to +0.39 % | +1.63 % | 1.10 % | +4.93 % | yes, with no margin |
+| 12 u / 3 u | -0.28 % to +0.23 % | +1.19 % | 0.93 % | +3.98 % | yes |
+
+Longer units lower both the Vt mismatch of the single reference and the channel-length modulation that lets the tail current follow the tail node, which sits higher in the low range. Neither size is in the product yet. The larger units put about 1 pF of gate on the iamp_tail node at 12 u / 3 u, which slows the bias output after a range change, and more junction on the tail node, which each select switch recharges every half period. The change needs the tail array redrawn and the amp, range_switch, mdac_gain and whole-converter benches run again, so range_ratio_match stays in the pending list until then.
