@@ -104,7 +104,7 @@ setplot const
 destroy all
 let half = $half_text
 let span = 0.2
-let steps = 10
+let steps = 8
 let vref_1 = $tap_text_1
 let vref_2 = $tap_text_2
 let vref_3 = $tap_text_3
@@ -133,7 +133,7 @@ while step < steps
     alterparam vd$k = $&mid
   end
   reset
-  tran 200p 165n
+  tran 500p 165n
   let q_1 = v(t1_7)[length(time) - 1]
   let q_2 = v(t2_7)[length(time) - 1]
   let q_3 = v(t3_15)[length(time) - 1]

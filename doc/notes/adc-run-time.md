@@ -28,7 +28,7 @@ Two full tt runs at 10 MS/s with the last two option sets gave the same 128 code
 - 10 MS/s at tt, with the preamplifiers: 34.9 min (`signoff sim signoff/gavra.toml adc10 --corner tt`).
 - 2.5 MS/s at ss_cold, with the preamplifiers and the 10 ns d_cosim delay: 35.3 min (`signoff sim signoff/gavra.toml adc2p5 --corner ss_cold`), while up to seven other ngspice runs shared the eight cores.
 
-`minutes` on both whole-converter benches is 71, twice the last of these.
+`minutes` on both whole-converter benches was 71, twice the last of these, until the second cut below.
 
 ## Second cut for the CI budget
 
@@ -57,3 +57,7 @@ Whole tt runs of both decks, before and after, by `signoff sim signoff/gavra.tom
 | 2.5 MS/s, SNDR | 48.552 dB | 48.552 dB (all 128 codes the same) |
 
 The times are wall-clock minutes of one core each, with five to twelve other ngspice runs sharing the eight cores.
+
+## Run time with the drawn amp
+
+In the CI run of commit 7c240ca, with the amp simulated from its extraction and eight runs sharing the eight cores, the six whole-converter runs took 21.3 to 23.3 min each (10 MS/s 21.3 to 21.8 min, 2.5 MS/s 23.1 to 23.3 min). `minutes` on both benches is now 47, twice the slowest.

@@ -12,7 +12,7 @@ The phases come from the bench sources at 10 MS/s. Each comparator has its own l
 
 ## Search
 
-All three comparators are searched at once by bisection, one trial decision each per transient run. The window is ±0.2 V around the tap difference and the search takes 10 runs, so the trip point is known to 0.4 mV (a quantisation sigma of 0.11 mV against an offset sigma near 10 mV). A first version took 12 runs for 0.1 mV; the two runs were cut to keep the CI pass within its simulation budget. Every run makes two decisions. The earlier one is made at the edge of the window, on the opposite side of the trip point to the decision that ended the previous run, and the input then steps to the trial value (for FLASH2 and FLASH3 about 17 ns before the decision, when the residue has settled). Every trial decision therefore follows an opposite decision, an input step and a reset, so the settling of the input and of the preamplifier and any memory of the latch enter the trip point. A comparator whose trip point lies outside the window prints no offset, and its run fails.
+All three comparators are searched at once by bisection, one trial decision each per transient run. The window is ±0.2 V around the tap difference and the search takes 8 runs, so the trip point is known to 1.6 mV (a quantisation sigma of 0.45 mV against an offset sigma near 10 mV, which adds 0.1% to the sigma). A first version took 12 runs for 0.1 mV. The runs were cut to 10 and then to 8, with the step limit below, to keep the CI pass within its simulation budget. Four samples at tt gave offsets within 0.8 mV of the 10-step search with 8 steps. Every run makes two decisions. The earlier one is made at the edge of the window, on the opposite side of the trip point to the decision that ended the previous run, and the input then steps to the trial value (for FLASH2 and FLASH3 about 17 ns before the decision, when the residue has settled). Every trial decision therefore follows an opposite decision, an input step and a reset, so the settling of the input and of the preamplifier and any memory of the latch enter the trip point. A comparator whose trip point lies outside the window prints no offset, and its run fails.
 
 MDAC1 is not instantiated for FLASH1. The bench carries a replica of its sampling network with the devices of `xschem/mdac.sch` (eight switches and capacitors a side, the top-plate switches on q1e), because the whole MDAC cell made each run about three times slower. The replica resets its capacitors to VCM in q2 in place of the references, so the charge that they return to the input when q1 rises has the right size but not the code dependence.
 
@@ -32,7 +32,7 @@ The earlier bench measured FLASH3 alone, with both decisions of a run on the sam
 
 In several samples the decisions alternate over the last runs of the search. That happens when the trial values lie between the trip point after a decision below and the one after a decision above. The search then ends at the one-third or two-thirds point of the interval that it held when the alternation began, so the same offsets repeat across samples (for example +2.10 mV for FLASH3 in four samples at tt, whose last five decisions alternate). In such a sample the figure is a point within the decision memory rather than the mean of the two trip points. Without mismatch at tt, two copies of the deck run by hand outside signoff, one with every earlier decision below and one with every earlier decision above, gave the same trip points for both bare comparators to within 0.1 mV, and FLASH3 trip points of +0.54 mV and -0.54 mV.
 
-The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes 12 runs of 165 ns with a 0.2 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long. With the machine shared by other runs, 30 samples run one at a time took 20.1 core-minutes at tt, 19.9 at ss_cold and 20.3 at ff_hot (before the tolerances), where two samples of the earlier bench took 30 s each at tt. The final deck at ff_hot, run two samples at a time, took 33.3 core-minutes of CPU time on the busier machine, which has not been separated from the effect of the tolerances. The new bench costs about 1.3 times the earlier one, which puts a CI pass near 17 core-minutes against the earlier 13.
+The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes an operating point and 8 runs of 165 ns, one a bisection step, with a 0.5 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long as 0.2 ns. The limit went from 0.2 ns to 0.5 ns after the CI run of commit 7c240ca, where comp_offset and its planted fault took 27.3 and about 20 core-minutes: four samples at tt (`signoff sim signoff/gavra.toml comp_offset --corner tt --samples 4`) gave the same three offsets in every sample with both limits, in 3.2 instead of 5.4 core-minutes.
 
 ## Time step at ff_hot
 
