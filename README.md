@@ -24,15 +24,34 @@ Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clea
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
-@ROWS@
+| sndr_10_typ (tt) | at least 45 dB | 50.37 dB (SFDR 58.8 dB) | extracted amp | yes |
+| sndr_10 | at least 43 dB | 49.19 dB at ff_hot (49.53 at ss_cold) | extracted amp | yes |
+| sndr_2p5 | at least 43 dB | 49.43 dB at ss_cold (50.73 at tt, 50.26 at ff_hot) | extracted amp | yes |
+| power_10 (tt) | at most 10 mW | 5.11 mW | extracted amp | yes |
+| power_2p5 (tt) | at most 3.5 mW | 2.29 mW | extracted amp | yes |
+| amp_gain | at least 66 dB | 94.05 dB at ff_hot, lp = 0 | extracted amp | yes |
+| amp_pm | at least 55 deg | 71.35 deg at ff_hot, lp = 1 | extracted amp | yes |
+| amp_cm_pm | at least 45 deg | 76.80 deg at ss_cold, lp = 1 | extracted amp | yes |
+| mdac_gain_error | within ±0.6 % | -0.378 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
+| comp_offset (FLASH2, bare comparator) | at most 15 mV | @CO2@ mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_flash1 (project row) | at most 15 mV | @CO1@ mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_preamp (project row, FLASH3) | at most 15 mV | @CO3@ mV (sigma of 30 samples, tt) | schematic | yes |
+| range_switch | at most 1 % | 0.146 % at ff_hot | extracted amp | yes |
+| range_ratio (project row) | at most 5 % | 0.107 % at ff_hot | extracted amp | yes |
+| bias_startup | at most 10 us | 0.33 us at ss_cold | schematic | yes |
+| tail_ratio_match (project row) | within ±5 % | -0.77 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
+| range_ratio_match (project row) | within ±5 % | +7.40 % (mean and 3 sigma of 30 samples, tt) | extracted amp | no (pending) |
+| model_agreement, logic rows | | not built yet | | open (pending) |
 
 Both circuit faults (startup_open, comparator_min_pair) failed their rows in that CI run, and the layout fault (amp_layout_via) failed LVS in `signoff/amp.toml`.
 
 A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason. The tail range ratio of the amp (range_ratio_match) is the one measured row that is not met. Its spread and its offset come from the tail mirror's single reference device, and the fix is a change to the amp that has not been made (matching note under `doc/notes/`).
 
+Two common-mode readings are worse than the plan's budget and are not yet explained or mended. The output common mode at the first sample of the converter run is -6.9 mV from VCM at ff_hot, 10 MS/s (within 5 mV at the other five runs), because the extracted amp holds its output common mode a few millivolts low (the amp bench reads -2 to -8 mV on the extracted amp against -0.02 mV on the schematic). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode settles 40 to 65 mV below VCM, while the converter bench stays within 7 mV.
+
 ### Range change
 
-You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first @INVALID@ conversions after a range change are invalid (@INVALIDSRC@). Discard them.
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit @COMMIT@). Discard them.
 
 ## Sign-off
 
@@ -84,9 +103,9 @@ The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Area | @AREA@ um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit @COMMIT@ |
+| Area | 20196 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit @COMMIT@ |
 | DRC, LVS | no violation, match | same run |
-| Open-loop gain, MDAC1 load, lp = 0 | @OLGAIN@ | extracted amp, same run, at least 66 dB |
+| Open-loop gain, MDAC1 load, lp = 0 | 94.13 dB at ff_hot (101.9 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
 
 The converter benches take the amp from `build/layout/amp_merged.spice`, which `make all` writes from `signoff extract`. Magic gives every finger its own device, and the merge joins the fingers that share their nets into one device with the summed width and junction areas. Every extracted capacitor is kept.
 

@@ -32,7 +32,7 @@ The earlier bench measured FLASH3 alone, with both decisions of a run on the sam
 
 In several samples the decisions alternate over the last runs of the search. That happens when the trial values lie between the trip point after a decision below and the one after a decision above. The search then ends at the one-third or two-thirds point of the interval that it held when the alternation began, so the same offsets repeat across samples (for example +2.10 mV for FLASH3 in four samples at tt, whose last five decisions alternate). In such a sample the figure is a point within the decision memory rather than the mean of the two trip points. Without mismatch at tt, two copies of the deck run by hand outside signoff, one with every earlier decision below and one with every earlier decision above, gave the same trip points for both bare comparators to within 0.1 mV, and FLASH3 trip points of +0.54 mV and -0.54 mV.
 
-The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes an operating point and 8 runs of 165 ns, one a bisection step, with a 0.5 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long as 0.2 ns. The limit went from 0.2 ns to 0.5 ns after the CI run of commit 7c240ca, where comp_offset and its planted fault took 27.3 and about 20 core-minutes: four samples at tt (`signoff sim signoff/gavra.toml comp_offset --corner tt --samples 4`) gave the same three offsets in every sample with both limits, in 3.2 instead of 5.4 core-minutes.
+The decision time at 5 mV overdrive and the comparator power are no longer printed, to keep the cost of a CI pass near that of the earlier bench. One sample takes an operating point and 8 runs of 165 ns, one a bisection step, with a 0.5 ns step limit. A step limit of 50 ps gave the same decisions in every run at tt, nominal, and took twice as long as 0.2 ns. The limit went from 0.2 ns to 0.5 ns after the CI run of commit 7c240ca, where comp_offset and its planted fault took 27.3 and 32.0 core-minutes: four samples at tt (`signoff sim signoff/gavra.toml comp_offset --corner tt --samples 4`) gave the same three offsets in every sample with both limits, in 3.2 instead of 5.4 core-minutes.
 
 ## Time step at ff_hot
 

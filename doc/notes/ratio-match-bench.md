@@ -43,3 +43,5 @@ Each attempt changed the tail units and their reference together in a scratch co
 | 12 u / 3 u | -0.28 % to +0.23 % | +1.19 % | 0.93 % | +3.98 % | yes |
 
 Longer units lower both the Vt mismatch of the single reference and the channel-length modulation that lets the tail current follow the tail node, which sits higher in the low range. Neither size is in the product yet. The larger units put about 1 pF of gate on the iamp_tail node at 12 u / 3 u, which slows the bias output after a range change, and more junction on the tail node, which each select switch recharges every half period. The change needs the tail array redrawn and the amp, range_switch, mdac_gain and whole-converter benches run again, so range_ratio_match stays in the pending list until then.
+
+On the extracted amp, in the CI run of commit 7c240ca, the range ratio read -3.00 % to +7.40 % (mean and 3 sigma) and the split -0.77 % to +0.75 %.
