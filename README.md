@@ -20,7 +20,7 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot.
+Every figure below comes from the CI run of commit 3a8addc (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot.
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
@@ -33,9 +33,9 @@ Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clea
 | amp_pm | at least 55 deg | 71.35 deg at ff_hot, lp = 1 | extracted amp | yes |
 | amp_cm_pm | at least 45 deg | 76.80 deg at ss_cold, lp = 1 | extracted amp | yes |
 | mdac_gain_error | within ±0.6 % | -0.378 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
-| comp_offset (FLASH2, bare comparator) | at most 15 mV | @CO2@ mV (sigma of 30 samples, tt) | schematic | yes |
-| comp_offset_flash1 (project row) | at most 15 mV | @CO1@ mV (sigma of 30 samples, tt) | schematic | yes |
-| comp_offset_preamp (project row, FLASH3) | at most 15 mV | @CO3@ mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset (FLASH2, bare comparator) | at most 15 mV | 9.67 mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_flash1 (project row) | at most 15 mV | 9.39 mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_preamp (project row, FLASH3) | at most 15 mV | 4.63 mV (sigma of 30 samples, tt) | schematic | yes |
 | range_switch | at most 1 % | 0.146 % at ff_hot | extracted amp | yes |
 | range_ratio (project row) | at most 5 % | 0.107 % at ff_hot | extracted amp | yes |
 | bias_startup | at most 10 us | 0.33 us at ss_cold | schematic | yes |
@@ -45,13 +45,17 @@ Every figure below comes from the CI run of commit @COMMIT@ (`.ci/run` on a clea
 
 Both circuit faults (startup_open, comparator_min_pair) failed their rows in that CI run, and the layout fault (amp_layout_via) failed LVS in `signoff/amp.toml`.
 
-A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason. The tail range ratio of the amp (range_ratio_match) is the one measured row that is not met. Its spread and its offset come from the tail mirror's single reference device, and the fix is a change to the amp that has not been made (matching note under `doc/notes/`).
+A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason. The tail range ratio of the amp (range_ratio_match) is the one measured row that is not met. Its spread and its offset come from the tail mirror's single reference device, and the fix is a change to the amp. Longer tail units met the bound in two trials on the schematic, but they are not drawn or run in the converter yet (matching note under `doc/notes/`).
 
-Two common-mode readings are worse than the plan's budget and are not yet explained or mended. The output common mode at the first sample of the converter run is -6.9 mV from VCM at ff_hot, 10 MS/s (within 5 mV at the other five runs), because the extracted amp holds its output common mode a few millivolts low (the amp bench reads -2 to -8 mV on the extracted amp against -0.02 mV on the schematic). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode settles 40 to 65 mV below VCM, while the converter bench stays within 7 mV.
+![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
+
+The spectrum above is the tt run at 10 MS/s of that CI run (extracted amp), 128 samples at bin 13.
+
+Two common-mode readings are worse than the plan's budget, and neither is mended yet. The output common mode at the first sample of the converter run is -6.9 mV from VCM at ff_hot, 10 MS/s (within 5 mV at the other five runs), because the extracted amp holds its output common mode a few millivolts low (the amp bench reads -2 to -8 mV on the extracted amp against -0.02 mV on the schematic). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode settles 40 to 65 mV below VCM, while the converter bench stays within 7 mV. That difference is not explained yet.
 
 ### Range change
 
-You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit @COMMIT@). Discard them.
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit 3a8addc). Discard them.
 
 ## Sign-off
 
@@ -103,7 +107,7 @@ The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Area | 20196 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit @COMMIT@ |
+| Area | 20196 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit 3a8addc |
 | DRC, LVS | no violation, match | same run |
 | Open-loop gain, MDAC1 load, lp = 0 | 94.13 dB at ff_hot (101.9 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
 
@@ -126,13 +130,25 @@ You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xsche
 
 ### Run time
 
-One whole-converter run takes one core. In the CI run of commit @COMMIT@, `.ci/run` took @CIWALL@ min on 8 cores, and its simulations took @COREMIN@ core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
+One whole-converter run takes one core. In the CI run of commit 3a8addc, `.ci/run` took 38.3 min on 8 cores, and its simulations took 258.8 core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
 
 | Part | Runs | Core-minutes |
 |---|---|---|
-@MINUTES@
+| adc2p5 (3 corners) | 3 | 71.9 |
+| adc10 (3 corners) | 3 | 64.8 |
+| mdac_gain (20 samples, tt) | 20 | 27.6 |
+| amp (3 corners, both ranges) | 6 | 27.1 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 31 | 24.0 |
+| comp_offset (30 samples, tt) | 30 | 22.3 |
+| range_switch (3 corners) | 3 | 17.1 |
+| ratio_match (30 samples, tt) | 30 | 1.8 |
+| startup and its startup_open fault | 13 | 1.4 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 |
+| **Total** | 143 | **258.8** |
 
-A tt run at each rate on the schematic showed what the converter bench's step control costs and changes: 27.1 min and 48.558 dB before against 19.5 min and 48.519 dB after at 10 MS/s (one code of 128 moved by one LSB), and 29.0 min against 22.0 min at 2.5 MS/s with all 128 codes the same (converter run-time note under `doc/notes/`). `minutes` on the whole-converter benches is @MINUTESSET@, twice the @SLOWEST@ min of the slowest whole-converter run of the CI run.
+A tt run at each rate on the schematic showed what the converter bench's step control costs and changes: 27.1 min and 48.558 dB before against 19.5 min and 48.519 dB after at 10 MS/s (one code of 128 moved by one LSB), and 29.0 min against 22.0 min at 2.5 MS/s with all 128 codes the same (converter run-time note under `doc/notes/`). `minutes` on the whole-converter benches is 47, twice the 23.3 min of the slowest whole-converter run of the CI run of commit 7c240ca.
+
+The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores. The times are wall-clock minutes of each run with eight runs sharing the eight cores. The earlier CI run of commit 7c240ca cost 268.4, before comp_offset went from 12 to 8 search steps and to a 0.5 ns step limit. The budget stands in `signoff/pending` until a pass is measured within it.
 
 ## Documents
 
