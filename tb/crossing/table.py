@@ -38,12 +38,14 @@ def main():
     rows = config["spec"]
 
     # collect every printed value by row and crossing
+    # A place such as "ss_cold_hi lp=1" is filed under its crossing alone.
     values = {}
     try:
         with open(os.path.join(RUN, "spec", "values.csv")) as handle:
             for record in csv.DictReader(handle):
                 value = float(record["value"])
-                values.setdefault((record["row"], record["where"]), []).append(value)
+                crossing = record["where"].split()[0]
+                values.setdefault((record["row"], crossing), []).append(value)
     except (OSError, KeyError, ValueError) as error:
         fail(f"cannot read the run's values: {error}")
     try:
@@ -58,8 +60,7 @@ def main():
     for row in rows:
         cells = []
         for corner in corners:
-            found = [value for (name, where), group in values.items()
-                     if name == row["name"] and where.split()[0] == corner for value in group]
+            found = values.get((row["name"], corner), [])
             if not found:
                 missing.append(f"{row['name']} at {corner}")
                 cells.append("no value")
