@@ -104,6 +104,15 @@ proc tap_strip {kind x0 x1 y} {
     }
 }
 
+# interleave two devices as ABBA three times
+proc abba {a b} {
+    set out {}
+    foreach letter [split [string repeat ABBA 3] ""] {
+        lappend out [expr {$letter eq "A" ? $a : $b}]
+    }
+    return $out
+}
+
 # draw one row of MOS devices between two tap strips
 proc mos_row {kind base devices} {
     puts "drawing a row of [llength $devices] devices ($kind)"
@@ -280,14 +289,7 @@ lappend row_ends $x1
 set base [channel $top]
 
 # row 3: second-stage sinks, cascode bias stack, detector pairs
-set devices {}
-foreach letter [split [string repeat ABBA 3] ""] {
-    if {$letter eq "A"} {
-        lappend devices {Mskp 2 1 6 outp cmfb vss}
-    } else {
-        lappend devices {Mskn 2 1 6 outn cmfb vss}
-    }
-}
+set devices [abba {Mskp 2 1 6 outp cmfb vss} {Mskn 2 1 6 outn cmfb vss}]
 lappend devices {Mcnb1 10 0.5 4 vcn vcn vcn2} {Mcnb2 10 0.5 4 vcn2 vcn2 vcn3} {Mcnb3 10 0.5 4 vcn3 vcn3 vss}
 lappend devices {Mda1 1.5 0.45 1 cx o1p sa} {Mda2 1.5 0.45 1 cy iamp_stage2 sa}
 lappend devices {Mdb2 1.5 0.45 1 cy iamp_stage2 sb} {Mdb1 1.5 0.45 1 cx o1n sb}
@@ -335,14 +337,7 @@ lappend row_ends $x1
 set base [channel $top]
 
 # row 5: second-stage PMOS, cascodes, load switches
-set devices {}
-foreach letter [split [string repeat ABBA 3] ""] {
-    if {$letter eq "A"} {
-        lappend devices {M2p 6 0.45 6 outp o1p vdda}
-    } else {
-        lappend devices {M2n 6 0.45 6 outn o1n vdda}
-    }
-}
+set devices [abba {M2p 6 0.45 6 outp o1p vdda} {M2n 6 0.45 6 outn o1n vdda}]
 lappend devices {Mcpp 10 0.45 3 o1p vcp lp} {Mcpn 10 0.45 3 o1n vcp ln}
 lappend devices {Mcpn 10 0.45 3 o1n vcp ln} {Mcpp 10 0.45 3 o1p vcp lp}
 lappend devices {Mlswp 8 0.45 1 lswp q2b vdda} {Mlswn 8 0.45 1 lswn q2b vdda}
