@@ -244,20 +244,20 @@ set on 1
 set switched 18
 for {set i 0} {$i < 21} {incr i} {
     if {$i == 10} {
-        lappend tail_units {Mtref 4 1 1 iamp_tail iamp_tail vss}
+        lappend tail_units {Mtref 12 3 1 iamp_tail iamp_tail vss}
     } elseif {$i in {3 11 16}} {
-        lappend tail_units [list Mtail$switched 4 1 1 tail15 iamp_tail vss]
+        lappend tail_units [list Mtail$switched 12 3 1 tail15 iamp_tail vss]
         incr switched
     } else {
-        lappend tail_units [list Mtail$on 4 1 1 tail iamp_tail vss]
+        lappend tail_units [list Mtail$on 12 3 1 tail iamp_tail vss]
         incr on
     }
 }
-set dummy {dummy 4 1 1 vss vss vss}
+set dummy {dummy 12 3 1 vss vss vss}
 set devices [concat [list $dummy] $tail_units [list $dummy] {
     {Msw15 4 0.45 1 tail q2 tail15}
-    {Mdta 4 1 2 sa iamp_tail vss}
-    {Mdtb 4 1 2 sb iamp_tail vss}
+    {Mdta 12 3 2 sa iamp_tail vss}
+    {Mdtb 12 3 2 sb iamp_tail vss}
     {Mcd 4 1 1 iamp_casc iamp_casc vss}
     {Mcm 4 1 1 vcp iamp_casc vss}
     {M2 1 0.45 1 q1b q1 vss}

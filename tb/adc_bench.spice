@@ -64,6 +64,7 @@ Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 
 .csparam latency_n={latency} samples_n={samples} bin_n={signal_bin} phase={phase_deg}
 .csparam vdd_v={vdd} vddl_v={vddl} tstop={cycles*period} cycle_start={settle_cycles*period}
 .csparam tstep={min(period/25, 8n)}
+.csparam amplitude_v={amplitude} edge_s={edge} gap_s={gap} early_s={early}
 
 .control
 save v(code) v(xcore.outp) v(xcore.outn) i(vdda) i(vddl) i(vrefp) i(vrefn) i(vvcm)
@@ -79,6 +80,11 @@ echo "latency $&latency_n" >> stimulus.txt
 echo "samples $&samples_n" >> stimulus.txt
 echo "signal_bin $&bin_n" >> stimulus.txt
 echo "phase_deg $&phase" >> stimulus.txt
+echo "amplitude_v $&amplitude_v" >> stimulus.txt
+echo "vcm_v 1.5" >> stimulus.txt
+echo "edge_s $&edge_s" >> stimulus.txt
+echo "gap_s $&gap_s" >> stimulus.txt
+echo "early_s $&early_s" >> stimulus.txt
 wrdata code.txt v(code)
 
 * output common mode at the first sample and at FLASH3's first decision

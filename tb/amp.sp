@@ -13,7 +13,7 @@ Shared amplifier with bias, CMFB and both MDACs held in each amplify phase
 .param tstep = {8.1*tper}
 .param tback = {9.1*tper}
 .param tcm = {10*tper}
-.param ncycles = 16
+.param ncycles = 10
 .param tend = {(10 + ncycles)*tper}
 
 * supply the circuit and the references

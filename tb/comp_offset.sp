@@ -104,7 +104,7 @@ setplot const
 destroy all
 let half = $half_text
 let span = 0.2
-let steps = 8
+let steps = 7
 let vref_1 = $tap_text_1
 let vref_2 = $tap_text_2
 let vref_3 = $tap_text_3

@@ -43,127 +43,127 @@ C {lab_pin.sym} 1040 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1000 0 0 0 {name=l15 lab=q2}
 C {lab_pin.sym} 1040 0 0 1 {name=l16 lab=vss}
 T {tail mirror, 17 units always on and 3 units on q2} 0 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=Mtref l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=Mtref l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=iamp_tail}
 C {lab_pin.sym} 20 290 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} -20 260 0 0 {name=l19 lab=iamp_tail}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {W/L = 4/1 u: unit, Vdsat 0.2 V at 10 uA} -60 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 260 0 0 {name=Mtail1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W/L = 12/3 u: unit, Vdsat 0.2 V at 10 uA, long for matching in both ranges} -60 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 260 0 0 {name=Mtail1 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 230 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 360 290 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 320 260 0 0 {name=l23 lab=iamp_tail}
 C {lab_pin.sym} 360 260 0 1 {name=l24 lab=vss}
 T {unit, 0.4 V above Vdsat at 3.0 V} 280 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 260 0 0 {name=Mtail2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 260 0 0 {name=Mtail2 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 700 290 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l27 lab=iamp_tail}
 C {lab_pin.sym} 700 260 0 1 {name=l28 lab=vss}
 T {unit} 620 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 260 0 0 {name=Mtail3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 260 0 0 {name=Mtail3 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 230 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 1040 290 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 1000 260 0 0 {name=l31 lab=iamp_tail}
 C {lab_pin.sym} 1040 260 0 1 {name=l32 lab=vss}
 T {unit} 960 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 260 0 0 {name=Mtail4 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 260 0 0 {name=Mtail4 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 230 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 1380 290 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 1340 260 0 0 {name=l35 lab=iamp_tail}
 C {lab_pin.sym} 1380 260 0 1 {name=l36 lab=vss}
 T {unit} 1300 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 260 0 0 {name=Mtail5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 260 0 0 {name=Mtail5 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 1720 290 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1680 260 0 0 {name=l39 lab=iamp_tail}
 C {lab_pin.sym} 1720 260 0 1 {name=l40 lab=vss}
 T {unit} 1640 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 260 0 0 {name=Mtail6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 260 0 0 {name=Mtail6 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 230 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 2060 290 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 2020 260 0 0 {name=l43 lab=iamp_tail}
 C {lab_pin.sym} 2060 260 0 1 {name=l44 lab=vss}
 T {unit} 1980 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 260 0 0 {name=Mtail7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 260 0 0 {name=Mtail7 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 230 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 2400 290 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2360 260 0 0 {name=l47 lab=iamp_tail}
 C {lab_pin.sym} 2400 260 0 1 {name=l48 lab=vss}
 T {unit} 2320 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 260 0 0 {name=Mtail8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 260 0 0 {name=Mtail8 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 230 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 2740 290 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 2700 260 0 0 {name=l51 lab=iamp_tail}
 C {lab_pin.sym} 2740 260 0 1 {name=l52 lab=vss}
 T {unit} 2660 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3060 260 0 0 {name=Mtail9 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 260 0 0 {name=Mtail9 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 230 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 3080 290 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 3040 260 0 0 {name=l55 lab=iamp_tail}
 C {lab_pin.sym} 3080 260 0 1 {name=l56 lab=vss}
 T {unit} 3000 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 260 0 0 {name=Mtail10 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 260 0 0 {name=Mtail10 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 230 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 3420 290 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 3380 260 0 0 {name=l59 lab=iamp_tail}
 C {lab_pin.sym} 3420 260 0 1 {name=l60 lab=vss}
 T {unit} 3340 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 520 0 0 {name=Mtail11 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 520 0 0 {name=Mtail11 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 490 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 360 550 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 320 520 0 0 {name=l63 lab=iamp_tail}
 C {lab_pin.sym} 360 520 0 1 {name=l64 lab=vss}
 T {unit} 280 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 520 0 0 {name=Mtail12 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 520 0 0 {name=Mtail12 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 490 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 700 550 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 660 520 0 0 {name=l67 lab=iamp_tail}
 C {lab_pin.sym} 700 520 0 1 {name=l68 lab=vss}
 T {unit} 620 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1020 520 0 0 {name=Mtail13 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 520 0 0 {name=Mtail13 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 1040 550 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1000 520 0 0 {name=l71 lab=iamp_tail}
 C {lab_pin.sym} 1040 520 0 1 {name=l72 lab=vss}
 T {unit} 960 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 520 0 0 {name=Mtail14 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 520 0 0 {name=Mtail14 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 490 0 1 {name=l73 lab=tail}
 C {lab_pin.sym} 1380 550 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1340 520 0 0 {name=l75 lab=iamp_tail}
 C {lab_pin.sym} 1380 520 0 1 {name=l76 lab=vss}
 T {unit} 1300 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 520 0 0 {name=Mtail15 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 520 0 0 {name=Mtail15 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 490 0 1 {name=l77 lab=tail}
 C {lab_pin.sym} 1720 550 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1680 520 0 0 {name=l79 lab=iamp_tail}
 C {lab_pin.sym} 1720 520 0 1 {name=l80 lab=vss}
 T {unit} 1640 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2040 520 0 0 {name=Mtail16 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 520 0 0 {name=Mtail16 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 490 0 1 {name=l81 lab=tail}
 C {lab_pin.sym} 2060 550 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 2020 520 0 0 {name=l83 lab=iamp_tail}
 C {lab_pin.sym} 2060 520 0 1 {name=l84 lab=vss}
 T {unit} 1980 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2380 520 0 0 {name=Mtail17 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 520 0 0 {name=Mtail17 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2400 490 0 1 {name=l85 lab=tail}
 C {lab_pin.sym} 2400 550 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2360 520 0 0 {name=l87 lab=iamp_tail}
 C {lab_pin.sym} 2400 520 0 1 {name=l88 lab=vss}
 T {unit} 2320 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2720 520 0 0 {name=Mtail18 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2720 520 0 0 {name=Mtail18 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 490 0 1 {name=l89 lab=tail15}
 C {lab_pin.sym} 2740 550 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2700 520 0 0 {name=l91 lab=iamp_tail}
 C {lab_pin.sym} 2740 520 0 1 {name=l92 lab=vss}
 T {15% branch unit} 2660 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3060 520 0 0 {name=Mtail19 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 520 0 0 {name=Mtail19 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 490 0 1 {name=l93 lab=tail15}
 C {lab_pin.sym} 3080 550 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 3040 520 0 0 {name=l95 lab=iamp_tail}
 C {lab_pin.sym} 3080 520 0 1 {name=l96 lab=vss}
 T {unit} 3000 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 520 0 0 {name=Mtail20 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 520 0 0 {name=Mtail20 l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 490 0 1 {name=l97 lab=tail15}
 C {lab_pin.sym} 3420 550 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 3380 520 0 0 {name=l99 lab=iamp_tail}
@@ -301,13 +301,13 @@ C {lab_pin.sym} 1040 1590 0 1 {name=l182 lab=sb}
 C {lab_pin.sym} 1000 1560 0 0 {name=l183 lab=iamp_stage2}
 C {lab_pin.sym} 1040 1560 0 1 {name=l184 lab=vss}
 T {W/L = 1.5/0.45 u: crossover 21 MHz, below the differential one} 960 1605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1560 0 0 {name=Mdta l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 1560 0 0 {name=Mdta l=3u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1530 0 1 {name=l185 lab=sa}
 C {lab_pin.sym} 1380 1590 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 1340 1560 0 0 {name=l187 lab=iamp_tail}
 C {lab_pin.sym} 1380 1560 0 1 {name=l188 lab=vss}
 T {2 tail units, 20 uA} 1300 1605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1560 0 0 {name=Mdtb l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1560 0 0 {name=Mdtb l=3u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1530 0 1 {name=l189 lab=sb}
 C {lab_pin.sym} 1720 1590 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1680 1560 0 0 {name=l191 lab=iamp_tail}
