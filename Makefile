@@ -15,14 +15,23 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/amp.gds
 MERGED := build/layout/amp_merged.spice
+MODEL := build/model/gavra_model
+LOGIC := build/logic/gavra_logic build/logic/gavra_reset.vvp
+MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
+VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	-Wno-BLKSEQ -Wno-ZERODLY
 
-.PHONY: all netlist cosim layout layout-png venv unit adc10 adc2p5 test crossings clean
+.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings clean
 
-all: netlist cosim layout $(MERGED) venv
+all: netlist cosim model logic layout $(MERGED) venv
 
 netlist: $(NETLISTS)
 
 cosim: $(COSIM)
+
+model: $(MODEL)
+
+logic: $(LOGIC)
 
 layout: $(LAYOUT)
 
@@ -41,6 +50,27 @@ build/netlist/%.spice: xschem/%.sch
 $(COSIM): rtl/gavra_correct.sv tb/gavra_correct_cosim.sv
 	@mkdir -p $(@D)
 	@echo "compiling the correction logic for d_cosim"
+	iverilog -g2012 -o $@ $^
+
+# real-number model of the analog core with the correction logic
+$(MODEL): $(MODEL_SOURCES) model/gavra_model_main.sv
+	@mkdir -p $(@D)
+	@echo "building the model with Verilator"
+	@$(VERILATOR) --top-module gavra_model_main -Mdir $(@D)/obj -o gavra_model $^ \
+		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
+	@cp $(@D)/obj/gavra_model $@
+
+# logic bench around the model, and the reset test in Icarus
+build/logic/gavra_logic: $(MODEL_SOURCES) tb/logic/gavra_logic_tb.sv
+	@mkdir -p $(@D)
+	@echo "building the logic bench with Verilator"
+	@$(VERILATOR) --top-module gavra_logic_tb -Mdir $(@D)/obj -o gavra_logic $^ \
+		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
+	@cp $(@D)/obj/gavra_logic $@
+
+build/logic/gavra_reset.vvp: tb/logic/gavra_reset_tb.sv rtl/gavra_correct.sv
+	@mkdir -p $(@D)
+	@echo "compiling the reset test"
 	iverilog -g2012 -o $@ $^
 
 # draw the amp in Magic, then add the rppd EXTBlock that Magic leaves out
@@ -71,7 +101,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	@touch $@
 
-unit: venv
+unit: venv model
 	$(PYTHON) -m unittest discover -s tests -v
 
 # one whole-converter run at the typical corner
