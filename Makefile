@@ -52,7 +52,7 @@ $(COSIM): rtl/gavra_correct.sv tb/gavra_correct_cosim.sv
 	@echo "compiling the correction logic for d_cosim"
 	iverilog -g2012 -o $@ $^
 
-# real-number model of the analog core with the correction logic
+# build the real-number model of the analog core with the correction logic
 $(MODEL): $(MODEL_SOURCES) model/gavra_model_main.sv
 	@mkdir -p $(@D)
 	@echo "building the model with Verilator"
@@ -60,7 +60,7 @@ $(MODEL): $(MODEL_SOURCES) model/gavra_model_main.sv
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 	@cp $(@D)/obj/gavra_model $@
 
-# logic bench around the model, and the reset test in Icarus
+# build the logic bench around the model
 build/logic/gavra_logic: $(MODEL_SOURCES) tb/logic/gavra_logic_tb.sv
 	@mkdir -p $(@D)
 	@echo "building the logic bench with Verilator"
@@ -68,6 +68,7 @@ build/logic/gavra_logic: $(MODEL_SOURCES) tb/logic/gavra_logic_tb.sv
 		> $(@D)/build.log 2>&1 || { cat $(@D)/build.log; exit 1; }
 	@cp $(@D)/obj/gavra_logic $@
 
+# compile the reset test of the correction logic for Icarus
 build/logic/gavra_reset.vvp: tb/logic/gavra_reset_tb.sv rtl/gavra_correct.sv
 	@mkdir -p $(@D)
 	@echo "compiling the reset test"

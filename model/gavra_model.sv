@@ -18,17 +18,17 @@ module gavra_model (
 
     localparam real PI = 3.14159265358979323846;
 
-    // parameters, SI units, read from +params
+    // hold the parameters, SI units
     real ref_span_v, vcm_v, amp_cin_f;
     real amp_gain[1:2], amp_fc_hz[1:2], amp_slew_vps[1:2];
     real cs_p[1:2][1:8], cs_n[1:2][1:8], cf_p[1:2], cf_n[1:2];
     real flash1_th[1:7], flash2_th[1:7], flash3_th[1:15];
     bit  loaded = 0;
 
-    // sampled inputs of each MDAC, differential and common mode
+    // keep each MDAC's sampled input, differential and common mode
     real mdac_vin[1:2], mdac_vcm[1:2];
 
-    // shared amplifier: one settling phase at a time
+    // track the shared amplifier, one settling phase at a time
     real amp_start_s, amp_from_v, amp_to_v, amp_tau_s, amp_sr_vps, amp_held_v;
     bit  amp_busy = 0;
 
@@ -36,7 +36,7 @@ module gavra_model (
         return $realtime * 1e-9;
     endfunction
 
-    // closed-loop output of one MDAC from its charge equations
+    // solve one MDAC's charge equations for its settled output
     // Voltages are taken from VCM. The sampled charge on each summing node meets
     // the DAC levels, Cf and the amp input in the amplify phase, and the loop
     // leaves the usual error 1/(1 + A beta).
@@ -69,7 +69,7 @@ module gavra_model (
         amp_busy = 1;
     endfunction
 
-    // amp output: slewing while the linear rate would exceed the slew rate, then one pole
+    // slew while the linear rate would exceed the slew rate, then settle with one pole
     function automatic real amp_out();
         real elapsed, step, slewing_s, direction;
         if (!amp_busy)
@@ -85,12 +85,13 @@ module gavra_model (
         return amp_to_v - direction * amp_sr_vps * amp_tau_s * $exp(-(elapsed - slewing_s) / amp_tau_s);
     endfunction
 
+    // hold the output between amplify phases
     function automatic void release_amp();
         amp_held_v = amp_out();
         amp_busy = 0;
     endfunction
 
-    // flash decisions: comparator i fires above threshold i
+    // fire comparator i above threshold i
     function automatic logic [6:0] flash7(real v, real th[1:7]);
         logic [6:0] code;
         for (int i = 1; i <= 7; i++)
@@ -105,7 +106,7 @@ module gavra_model (
         return code;
     endfunction
 
-    // MDAC1 and FLASH1 on the converter input
+    // sample the input in MDAC1 on q1e, decide FLASH1 on q1
     always @(negedge q1e) begin
         mdac_vin[1] = vin;
         mdac_vcm[1] = vin_cm;
@@ -114,7 +115,7 @@ module gavra_model (
     always @(negedge q1)
         t1 <= flash7(vin, flash1_th);
 
-    // MDAC1 amplifies in q2, MDAC2 samples the amp output
+    // amplify in MDAC1 during q2 while MDAC2 samples
     always @(posedge q2)
         amplify(1);
 
@@ -128,7 +129,7 @@ module gavra_model (
         release_amp();
     end
 
-    // MDAC2 amplifies in q1, FLASH3 decides before it lets go
+    // amplify in MDAC2 during q1, decide FLASH3 before it lets go
     always @(posedge q1)
         amplify(2);
 
@@ -138,7 +139,7 @@ module gavra_model (
     always @(negedge q1)
         release_amp();
 
-    // correction logic, clocked by q1
+    // correct the codes, clocked by q1
     gavra_correct correct (
         .clk(q1),
         .rst_n(rst_n),
@@ -148,7 +149,7 @@ module gavra_model (
         .dout(dout)
     );
 
-    // parameter file
+    // read the parameter file
     gavra_text::values_t value;
 
     function automatic real take(string name);
@@ -158,7 +159,7 @@ module gavra_model (
     task automatic load_params(string path);
         gavra_text::names_t names;
 
-        // every name, each given exactly once
+        // list every name
         names = {"ref_span_v", "vcm_v", "amp_gain_mdac1", "amp_gain_mdac2",
                  "amp_fc_mdac1_hz", "amp_fc_mdac2_hz", "amp_slew_mdac1_vps",
                  "amp_slew_mdac2_vps", "amp_cin_f", "mdac1_cf_p", "mdac1_cf_n",

@@ -16,7 +16,7 @@ module gavra_model_main;
 
     gavra_model model (.*);
 
-    // stimulus
+    // hold the stimulus
     gavra_text::names_t stimulus_names = '{
         "fs_hz", "period_s", "fin_hz", "amplitude_v", "phase_deg", "vcm_v", "first_sample_s",
         "cycle_start_s", "samples", "signal_bin", "latency", "edge_s", "gap_s", "early_s"};
@@ -29,7 +29,7 @@ module gavra_model_main;
         return number < 0 ? -number : number;
     endfunction
 
-    // converter input at an absolute time of the transistor run
+    // drive the sine at an absolute time of the transistor run
     function automatic real source(real time_s);
         return amplitude * $sin(2 * PI * fin * time_s + phase);
     endfunction
@@ -46,7 +46,7 @@ module gavra_model_main;
         real amplitude_override, fin_override, cycle_start, start, sample_offset;
         int codes[$];
 
-        // arguments
+        // read the arguments
         if (!$value$plusargs("stimulus=%s", stimulus_path))
             $fatal(1, "model: no +stimulus=FILE");
         if (!$value$plusargs("codes=%s", codes_path))
@@ -65,7 +65,7 @@ module gavra_model_main;
         signal_bin = int'(stimulus["signal_bin"]);
         vin_cm = stimulus["vcm_v"];
 
-        // overrides for the datasheet
+        // apply the overrides for the datasheet
         if ($value$plusargs("samples=%d", samples_override))
             samples = samples_override;
         if ($value$plusargs("amplitude=%f", amplitude_override))
@@ -78,7 +78,7 @@ module gavra_model_main;
         if ($value$plusargs("fin=%f", fin_override))
             fin = fin_override;
 
-        // clock timing as in the transistor bench
+        // derive the clock timing of the transistor bench
         pulse_width = period / 2 - gap - 2 * edge_time;
         sample_offset = edge_time + pulse_width - early + edge_time / 2;
         cycle_start = stimulus["first_sample_s"] - sample_offset;
@@ -95,7 +95,7 @@ module gavra_model_main;
         $display("model: %0d samples at %g S/s, fin %g Hz, amplitude %g V, latency %0d",
                  samples, 1 / period, fin, amplitude, latency);
 
-        // clock cycles, edges at their midpoints
+        // run the cycles, each edge at its midpoint
         for (int cycle = 0; cycle < cycles; cycle++) begin
             start = time_zero + cycle * period;
             if (cycle == RESET_CYCLES) begin
@@ -121,7 +121,7 @@ module gavra_model_main;
             q2 = 0;
         end
 
-        // codes in sample order
+        // write the codes in sample order
         if (codes.size() != samples)
             $fatal(1, "model: %0d codes for %0d samples", codes.size(), samples);
         codes_file = $fopen(codes_path, "w");

@@ -19,6 +19,9 @@ module gavra_logic_tb;
     localparam real SHIFT = 0.124;
     localparam real STEP_ACROSS = 1e-4;
     localparam real OVERRANGE = 1.0625;
+
+    // Leave out inputs within 1/1000 LSB of a code boundary, where rounding
+    // and not the logic decides the code.
     localparam real CLEARANCE_LSB = 1e-3;
 
     real  vin = 0, vin_cm = 1.5;
@@ -41,7 +44,7 @@ module gavra_logic_tb;
     int  skipped = 0;
     bit [31:0] random_state = 32'h2545f491;
 
-    // fixed-seed xorshift, uniform in [-1, 1)
+    // draw from a fixed-seed xorshift, uniform in [-1, 1)
     function automatic real uniform();
         random_state ^= random_state << 13;
         random_state ^= random_state >> 17;
@@ -49,7 +52,7 @@ module gavra_logic_tb;
         return real'(random_state) / 2147483648.0 - 1;
     endfunction
 
-    // ideal 8-bit code of a sampled input, clamped at both ends
+    // compute the ideal 8-bit code of a sampled input, clamped at both ends
     function automatic int ideal_code(real x);
         real level;
         level = $floor(128 * (x + 1));
@@ -109,7 +112,7 @@ module gavra_logic_tb;
         case_of.push_back(index);
     endtask
 
-    // ramp, stage edges and random inputs for one threshold case
+    // add a ramp, the stage edges and random inputs for one threshold case
     task automatic add_vectors(int index, int ramp_steps_per_lsb, int randoms);
         threshold_case_t thresholds;
         real step, x, r;
@@ -126,7 +129,7 @@ module gavra_logic_tb;
             add_input(index, flash1_x(thresholds, i) + STEP_ACROSS);
         end
 
-        // stage-2 edges within every stage-1 segment: r1 = 4 x - (d1 - 3.5)
+        // place stage-2 edges within every stage-1 segment, r1 = 4 x - (d1 - 3.5)
         for (int d1 = 0; d1 <= 7; d1++)
             for (int j = 1; j <= 7; j++)
                 for (int side = -1; side <= 1; side += 2) begin
@@ -152,13 +155,13 @@ module gavra_logic_tb;
     endtask
 
     initial begin
-        threshold_case_t random_case;
+        threshold_case_t built_case;
         int expected[$];
         int failures[$], checked[$];
         int total_failures, total_checked, vector, current, shown;
         real start;
 
-        // threshold cases
+        // list the threshold cases
         cases.push_back(uniform_case("ideal thresholds", 0, 0));
         for (int sign1 = -1; sign1 <= 1; sign1++)
             for (int sign2 = -1; sign2 <= 1; sign2++)
@@ -166,23 +169,23 @@ module gavra_logic_tb;
                     cases.push_back(uniform_case($sformatf("flash1 %0s, flash2 %0s", direction(sign1),
                                                            direction(sign2)), sign1 * SHIFT, sign2 * SHIFT));
         for (int sign = -1; sign <= 1; sign += 2) begin
-            random_case = uniform_case($sformatf("alternating, flash1 starting %0s", sign > 0 ? "up" : "down"), 0, 0);
+            built_case = uniform_case($sformatf("alternating, flash1 starting %0s", sign > 0 ? "up" : "down"), 0, 0);
             for (int i = 1; i <= 7; i++) begin
-                random_case.shift1[i] = (i % 2 == 1 ? sign : -sign) * SHIFT;
-                random_case.shift2[i] = (i % 2 == 1 ? -sign : sign) * SHIFT;
+                built_case.shift1[i] = (i % 2 == 1 ? sign : -sign) * SHIFT;
+                built_case.shift2[i] = (i % 2 == 1 ? -sign : sign) * SHIFT;
             end
-            cases.push_back(random_case);
+            cases.push_back(built_case);
         end
         for (int draw = 1; draw <= 4; draw++) begin
-            random_case = uniform_case($sformatf("random offsets, draw %0d", draw), 0, 0);
+            built_case = uniform_case($sformatf("random offsets, draw %0d", draw), 0, 0);
             for (int i = 1; i <= 7; i++) begin
-                random_case.shift1[i] = SHIFT * uniform();
-                random_case.shift2[i] = SHIFT * uniform();
+                built_case.shift1[i] = SHIFT * uniform();
+                built_case.shift2[i] = SHIFT * uniform();
             end
-            cases.push_back(random_case);
+            cases.push_back(built_case);
         end
 
-        // vectors
+        // build the vectors
         wait (model.loaded);
         foreach (cases[index])
             add_vectors(index, index == 0 ? 16 : 4, index == 0 ? 4000 : 500);
@@ -195,7 +198,7 @@ module gavra_logic_tb;
         $display("logic bench: %0d threshold cases, %0d vectors, %0d inputs left out near a code boundary",
                  cases.size(), inputs.size(), skipped);
 
-        // one vector a cycle, held over the whole cycle
+        // apply one vector a cycle, held over the whole cycle
         current = -1;
         shown = 0;
         for (int cycle = 0; cycle < WARM_CYCLES + inputs.size() + LATENCY; cycle++) begin
@@ -244,7 +247,7 @@ module gavra_logic_tb;
             q2 = 0;
         end
 
-        // totals
+        // print the totals
         total_failures = 0;
         total_checked = 0;
         foreach (cases[index]) begin

@@ -16,7 +16,7 @@ module gavra_reset_tb;
 
     always #50 clk = ~clk;
 
-    // thermometer code with count ones from the bottom
+    // make a thermometer code of count ones
     function automatic logic [14:0] thermometer(int count);
         return (15'd1 << count) - 15'd1;
     endfunction
@@ -30,11 +30,11 @@ module gavra_reset_tb;
     endtask
 
     initial begin
-        // inputs unknown while reset is asserted
+        // hold the inputs unknown while reset is asserted
         repeat (3) @(posedge clk);
         #20;
 
-        // release with valid inputs, new codes after every edge
+        // release with valid inputs, then check after every edge
         rst_n = 1;
         t1 = thermometer(3);
         t2 = thermometer(5);

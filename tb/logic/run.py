@@ -55,7 +55,7 @@ def main():
             if not os.path.isfile(os.path.join(root, path)):
                 raise BenchError(f"{path} is missing (make logic)")
 
-        # self-checking bench around the model
+        # run the self-checking bench around the model
         lines = run([os.path.join(root, LOGIC), f"+params={os.path.join(root, PARAMS)}"],
                     os.path.join(folder, "logic.log"))
         vectors = result(lines, "vectors")
@@ -63,7 +63,7 @@ def main():
         if vectors == 0:
             raise BenchError("the logic bench checked no vector")
 
-        # reset test in Icarus
+        # run the reset test in Icarus
         lines = run(["vvp", "-n", os.path.join(root, RESET)], os.path.join(folder, "reset.log"))
         unknown = result(lines, "unknown_outputs")
     except BenchError as error:
