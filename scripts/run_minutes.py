@@ -9,12 +9,13 @@ def run_minutes(top):
     """Minutes of each run folder under top, from its command file to its log."""
     found = []
     for folder, _, files in os.walk(top):
-        if "run.log.cmd" in files and "run.log" in files:
-            start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-            end = os.path.getmtime(os.path.join(folder, "run.log"))
-            if "post.log" in files:
-                end = max(end, os.path.getmtime(os.path.join(folder, "post.log")))
-            found.append((os.path.relpath(folder, top), (end - start) / 60.0))
+        for log in ("run.log", "command.log"):
+            if log + ".cmd" in files and log in files:
+                start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
+                end = os.path.getmtime(os.path.join(folder, log))
+                if "post.log" in files:
+                    end = max(end, os.path.getmtime(os.path.join(folder, "post.log")))
+                found.append((os.path.relpath(folder, top), (end - start) / 60.0))
     return found
 
 
