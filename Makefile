@@ -21,7 +21,7 @@ MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
 VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-BLKSEQ -Wno-ZERODLY
 
-.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings clean
+.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings overrange clean
 
 all: netlist cosim model logic layout $(MERGED) venv
 
@@ -112,12 +112,17 @@ unit: venv model
 adc10 adc2p5: all
 	@status=0; signoff sim $(CONFIG) $@ --corner tt || status=$$?; \
 	run=build/signoff/gavra.sim.$@/spec/$@/tt; \
+	if [ -d $$run/converter ]; then run=$$run/converter; fi; \
 	if [ ! -s $$run/spectrum.png ]; then \
 		echo "$@ run failed: no spectrum in $$run (signoff sim exit $$status)"; exit 1; \
 	fi; \
 	cp $$run/spectrum.png build/$@_spectrum.png; \
 	echo "spectrum in build/$@_spectrum.png"; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: a row above has no value or is missed"; fi
+
+# whole converter 2 dB beyond full scale, outside CI
+overrange: all
+	signoff sim tb/overrange/overrange.toml overrange --corner tt
 
 # block benches at the crossings, outside CI
 crossings: all

@@ -40,12 +40,12 @@ abridge_in [rst_n clkl t3l15 t3l14 t3l13 t3l12 t3l11 t3l10 t3l9 t3l8 t3l7 t3l6 t
 + [d_rst_n d_clkl d_t3l15 d_t3l14 d_t3l13 d_t3l12 d_t3l11 d_t3l10 d_t3l9 d_t3l8 d_t3l7 d_t3l6 d_t3l5 d_t3l4 d_t3l3 d_t3l2 d_t3l1 d_t2l7 d_t2l6 d_t2l5 d_t2l4 d_t2l3 d_t2l2 d_t2l1 d_t1l7 d_t1l6 d_t1l5 d_t1l4 d_t1l3 d_t1l2 d_t1l1] to_logic
 .model to_logic adc_bridge in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p
 acorrect [d_rst_n d_clkl d_t3l15 d_t3l14 d_t3l13 d_t3l12 d_t3l11 d_t3l10 d_t3l9 d_t3l8 d_t3l7 d_t3l6 d_t3l5 d_t3l4 d_t3l3 d_t3l2 d_t3l1 d_t2l7 d_t2l6 d_t2l5 d_t2l4 d_t2l3 d_t2l2 d_t2l1 d_t1l7 d_t1l6 d_t1l5 d_t1l4 d_t1l3 d_t1l2 d_t1l1] [d7 d6 d5 d4 d3 d2 d1 d0] correct
-* The output delay of 10 ns is longer than the largest time step (8 ns at most),
+* The output delay of 20 ns is longer than the largest time step (16 ns at most),
 * so d_cosim always hands a new code straight on and never cuts back a step that
 * Icarus has already passed: with 10 ps, the 2.5 MS/s run stopped on a time
 * reversal at ss_cold and on a 5e-21 s step at tt. The code is read half a
 * period after the clock edge, so the delay moves no code that is read.
-.model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gavra_correct.vvp"] delay=10n
+.model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gavra_correct.vvp"] delay=20n
 abridge_out [d7 d6 d5 d4 d3 d2 d1 d0] [b7 b6 b5 b4 b3 b2 b1 b0] to_code
 * 1 ns edges: the code nodes drive nothing, so fast edges only add time steps
 .model to_code dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
@@ -63,7 +63,7 @@ Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 
 .csparam fs_hz={fs} fin_hz={fin} first_s={first_sample} period_s={period}
 .csparam latency_n={latency} samples_n={samples} bin_n={signal_bin} phase={phase_deg}
 .csparam vdd_v={vdd} vddl_v={vddl} tstop={cycles*period} cycle_start={settle_cycles*period}
-.csparam tstep={min(period/25, 8n)}
+.csparam tstep={min(period/25, 16n)}
 .csparam amplitude_v={amplitude} edge_s={edge} gap_s={gap} early_s={early}
 
 .control

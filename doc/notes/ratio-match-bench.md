@@ -42,6 +42,9 @@ Each attempt changed the tail units and their reference together in a scratch co
 | 8 u / 2 u | -0.40 % to +0.39 % | +1.63 % | 1.10 % | +4.93 % | yes, with no margin |
 | 12 u / 3 u | -0.28 % to +0.23 % | +1.19 % | 0.93 % | +3.98 % | yes |
 
-Longer units lower both the Vt mismatch of the single reference and the channel-length modulation that lets the tail current follow the tail node, which sits higher in the low range. Neither size is in the product yet. The larger units put about 1 pF of gate on the iamp_tail node at 12 u / 3 u, which slows the bias output after a range change, and more junction on the tail node, which each select switch recharges every half period. The change needs the tail array redrawn and the amp, range_switch, mdac_gain and whole-converter benches run again, so range_ratio_match stays in the pending list until then.
+| 12 u / 3 u, drawn, with the detector tails Mdta and Mdtb at 24 u / 3 u (extracted amp) | -0.27 % to +0.23 % | +0.80 % | 0.92 % | +3.58 % | yes |
 
-On the extracted amp, in the CI run of commit 7c240ca, the range ratio read -3.00 % to +7.40 % (mean and 3 sigma) and the split -0.77 % to +0.75 %.
+The third attempt is the one in the product. It was drawn in `layout/amp.tcl` and run on the extracted amp by `signoff sim signoff/gavra.toml ratio_match --corner tt --samples 30` (1.0 core-minute for the 30 samples). With only the tail units and their reference lengthened, the amp bench read an output common mode 44 to 49 mV above VCM at lp = 0 and 64 mV at lp = 1 (tt), where it reads no gain or phase, because the detector tails of the first-stage loop (Mdta, Mdtb, 8 u / 1 u) still mirrored the reference at L = 1 u and their current moved with it. Lengthening them to 24 u / 3 u at the same W/L brought the output common mode to +8.6 to +13.2 mV at lp = 0 and +4.7 to +6.1 mV at lp = 1 (operating point, `signoff sim signoff/gavra.toml amp --corner tt`), against -1.9 to -7.7 mV before. The second stage draws a little more current, so the amp's clocked power rose from 3.14 to 3.30 mW to 3.37 to 3.55 mW at lp = 0. The same tt runs gave range_switch 0.235 % (limit 1 %), SNDR 50.55 dB and 5.35 mW at 10 MS/s, and SNDR 50.72 dB and 2.37 mW at 2.5 MS/s, with the extracted amp. The area of the drawn amp grew from 20,196 to 21,386 um2.
+
+Longer units lower both the Vt mismatch of the single reference and the channel-length modulation that lets the tail current follow the tail node, which sits higher in the low range. The larger units put about 1 pF of gate on the iamp_tail node at 12 u / 3 u, which slows the bias output after a range change, and more junction on the tail node, which each select switch recharges every half period. 
+On the extracted amp with the 4 u / 1 u units, in the CI run of commit 7c240ca, the range ratio read -3.00 % to +7.40 % (mean and 3 sigma) and the split -0.77 % to +0.75 %.
