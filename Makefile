@@ -21,7 +21,7 @@ MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
 VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-BLKSEQ -Wno-ZERODLY
 
-.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings overrange clean
+.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings overrange noise datasheet clean
 
 all: netlist cosim model logic layout $(MERGED) venv
 
@@ -129,6 +129,17 @@ crossings: all
 	@status=0; signoff run tb/crossing/crossings.toml > build/crossings.log 2>&1 || status=$$?; \
 	tail -n 40 build/crossings.log; \
 	$(PYTHON) tb/crossing/table.py || status=1; exit $$status
+
+# MDAC1 and amp noise from .noise at tt, outside CI, recorded for the datasheet
+noise: all
+	@signoff sim $(CONFIG) noise --corner tt > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
+	@cat build/noise.log
+	@$(PYTHON) doc/datasheet.py --record-noise build/signoff/gavra.sim.noise/spec/noise/tt/run.log
+
+# datasheet from the build folder of a finished CI run (BUILD=path/to/build)
+BUILD ?= build
+datasheet: venv
+	$(PYTHON) doc/datasheet.py $(BUILD)
 
 # sign off the drawn amp and the converter, then sum the simulation time
 test: all unit
