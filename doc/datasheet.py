@@ -674,7 +674,8 @@ The range_switch bench toggles `lp` and the clock rate together, both ways, with
 def overrange_text():
     path = ROOT / "doc" / "datasheet" / "overrange.txt"
     if not path.exists():
-        return ("The recovery from an input beyond full scale has not been recorded on transistors yet. "
+        return ("The behaviour for an input beyond full scale has not been recorded on transistors yet "
+                "(the run is `make overrange`, outside CI). "
                 "The correction logic clamps the code to 0 and 255, and the logic bench checks that clamp on the model "
                 "with inputs up to 1/16 beyond full scale.")
     return read_text(path).strip()
