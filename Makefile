@@ -122,7 +122,7 @@ adc10 adc2p5: all
 
 # whole converter 2 dB beyond full scale, outside CI
 overrange: all
-	signoff sim tb/overrange/overrange.toml overrange --corner tt
+	signoff sim tb/records.toml overrange --corner tt
 
 # block benches at the crossings, outside CI
 crossings: all
@@ -132,9 +132,9 @@ crossings: all
 
 # MDAC1 and amp noise from .noise at tt, outside CI, recorded for the datasheet
 noise: all
-	@signoff sim $(CONFIG) noise --corner tt > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
+	@signoff sim tb/records.toml noise --corner tt > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
 	@cat build/noise.log
-	@$(PYTHON) doc/datasheet.py --record-noise build/signoff/gavra.sim.noise/spec/noise/tt/run.log
+	@$(PYTHON) doc/datasheet.py --record-noise build/signoff/records.sim.noise/spec/noise/tt/run.log
 
 # datasheet from the build folder of a finished CI run (BUILD=path/to/build)
 BUILD ?= build
