@@ -55,6 +55,8 @@ From the schematic, with the extracted amp, `signoff sim signoff/gavra.toml char
 
 Without mismatch every threshold of a flash falls into the same step of its ramp, so the nominal thresholds are only known to within half a step (5 mV for FLASH1 and FLASH2, 2.5 mV for FLASH3).
 
+With mismatch, `signoff sim signoff/gavra.toml char --corner tt --samples 2 -j 2`, both samples ran to their end in 12.9 min each (ramp 711 s and 717 s). The sampling units of MDAC1's p side spread by 0.13% and 0.10% (standard deviation over mean). The threshold errors to the ideal value scaled by `ref_span_v` were within ±31 mV for FLASH1, ±15 mV for FLASH2 and ±10 mV for FLASH3, and no comparator changed its decision more than once.
+
 | Corner | Capacitors | Amplifier | Ramp | Whole run |
 |---|---|---|---|---|
 | tt | 1.8 s | 58.5 s | 667 s | 12.1 min |
