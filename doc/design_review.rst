@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, and rows 30 and 31 from the work on the model and the tail matching. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,18 +70,18 @@ The plan was reviewed against the specification before design work started, by r
    * - 12
      - The model's slew had no bench, and capacitor ratios and offsets existed only at tt.
      - minor
-     - ``adc10`` characterises the blocks at its own corner, and the ``amp`` bench adds a step for slew.
-     - ``model_agreement`` (pending: the model is not built)
+     - ``adc10`` characterises the blocks at its own corner (amplifier gain, loop crossover and slew with both MDAC loads, every MDAC capacitor, the 29 thresholds from a slow ramp, the reference span), and ``model_mc`` repeats it with mismatch drawn.
+     - ``model_agreement`` at every corner, and the parameters printed in each ``adc10`` log
    * - 13
      - A 1.25% error of the reference span moves a 128-sample SNDR by more than 1.5 dB in some input phases.
      - minor
      - The model takes the on-chip reference span, the stage offsets and the exact stimulus of the transistor run.
-     - ``model_agreement`` (pending)
+     - ``model_agreement``
    * - 14
      - A drawn amplifier judged only by kind models gets no DRC, LVS or extraction check.
      - minor
      - A second configuration of kind analog holds the drawn amplifier.
-     - ``signoff/amp.toml`` (pending: the amplifier is not drawn)
+     - ``signoff/amp.toml`` (DRC, LVS, ``amp_open_loop_gain``) and the ``amp_layout_via`` fault
    * - 15
      - The 85% and 100% tail steps move the output common mode every half period, which moves FLASH3's outer thresholds.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work started, by r
      - FLASH1 and FLASH3 fire together on the same ladder taps. The kickback settling could not be shown by hand.
      - open
      - Lower the ladder resistance or decouple the taps if an outer threshold moves by more than 20 mV.
-     - the slow-ramp threshold run of ``model_mc`` (pending)
+     - the slow-ramp threshold run of ``adc10`` and ``model_mc``, whose thresholds are printed in each log; the ramp gives every comparator its own input, so it holds the kickback of the shared ladder taps but not that of the neighbours on a shared input
    * - 17
      - ``range_switch`` compares each current 2 us after the toggle with its own final value. A shifter that does not flip leaves both at the old current, so the row passes with a dead range pin.
      - serious
@@ -156,4 +156,14 @@ The plan was reviewed against the specification before design work started, by r
      - The 85/15 tail split and the quarter-current range are ratios of mirror units, and their mismatch had never been simulated.
      - minor
      - A fixed-seed operating-point bench of the bias and the amp prints both ratios.
-     - ``tail_ratio_match`` and ``range_ratio_match`` project rows (30 samples at tt, mean and 3 sigma within 5%); ``range_ratio_match`` is not met and stands in ``signoff/pending``
+     - ``tail_ratio_match`` and ``range_ratio_match`` project rows (30 samples at tt, mean and 3 sigma within 5%). The first units (4 u / 1 u) missed ``range_ratio_match`` at +7.40%. The tail units and their reference are now 12 u / 3 u (+3.58%, matching note)
+   * - 30
+     - Lengthening the tail units and their reference to 12 u / 3 u left the detector tails of the first-stage loop at 8 u / 1 u on the same reference. Their current moved, and the output common mode rose by 44 to 64 mV at tt, past the amp bench's 50 mV guard at lp = 1.
+     - serious
+     - The detector tails are 24 u / 3 u, at the units' length.
+     - ``amp`` bench (``vocm_op_mv``, ``vocm_clk_mv``) and ``ratio_match``
+   * - 31
+     - FLASH3 has no redundancy behind it, so a threshold error there is a DNL error, and no row of the first cut computed DNL.
+     - minor
+     - The ``model_dnl`` project row holds the model's DNL from code density over 65,536 points to 0.5 LSB on every mismatch draw of ``model_mc``.
+     - ``model_dnl`` and the ``flash3_preamp_min`` fault

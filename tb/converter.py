@@ -90,12 +90,13 @@ def characterise(folder, extra=()):
     done = subprocess.run([sys.executable, str(ROOT / "tb/char/characterise.py"), str(folder), *extra],
                           cwd=ROOT, capture_output=True, text=True)
     for line in done.stdout.splitlines():
-        if line.startswith("param "):
+        if line.startswith(("param ", "note: ")):
             print(line)
     (folder / "characterise.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"characterisation failed, see {folder}/characterise.log")
-    return folder / "params.txt"
+    at_edge = sum("taken at the window's edge" in line for line in done.stdout.splitlines())
+    return folder / "params.txt", at_edge
 
 
 def run_model(params, stimulus_path, codes_path, *overrides):
@@ -142,7 +143,7 @@ def main(argv):
         print(f"transistor SNDR {result['sndr_db']:.3f} dB")
 
         print(f"characterising the blocks at {corner}")
-        params = characterise(here / "char")
+        params, at_edge = characterise(here / "char")
 
         print("running the model on the transistor run's stimulus")
         codes = run_model(params, here / "converter/stimulus.txt", here / "model_codes.txt")
@@ -159,6 +160,7 @@ def main(argv):
     print(f"model_sndr_db = {model['sndr_db']:.3f}")
     print(f"model_sfdr_db = {model['sfdr_db']:.3f}")
     print(f"model_error_db = {abs(model['sndr_db'] - result['sndr_db']):.3f}")
+    print(f"thresholds_at_edge = {at_edge}")
     return 0
 
 

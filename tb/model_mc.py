@@ -25,7 +25,7 @@ def main():
     seed = os.environ.get("SIGNOFF_SEED", "")
     try:
         print(f"characterising the blocks at {corner}, mismatch seed {seed or 'none'}")
-        params = converter.characterise(here / "char")
+        params, at_edge = converter.characterise(here / "char")
 
         print(f"model over {SPECTRUM_POINTS} points, bin {SPECTRUM_BIN}")
         stimulus = converter.write_stimulus(here / "stimulus_spectrum.txt", SPECTRUM_POINTS, SPECTRUM_BIN)
@@ -48,6 +48,7 @@ def main():
     print(f"dnl_lsb = {density['dnl_max_lsb']:.4f}")
     print(f"inl_lsb = {density['inl_max_lsb']:.4f}")
     print(f"missing_codes = {density['missing_codes']}")
+    print(f"thresholds_at_edge = {at_edge}")
     return 0
 
 

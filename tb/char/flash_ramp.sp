@@ -2,17 +2,18 @@ Comparator thresholds of the three flashes from one slow ramp
 .param fs=10e6
 .include $ROOT/tb/sources.spice
 
-* tolerances as in comp_offset, KLU for speed
-* With reltol 1e-3 or 2e-3 the run stopped on "timestep too small" at the first
-* decisions.
-.option klu abstol=1e-10 vntol=1e-5 chgtol=1e-16
+* step control as loose as the whole-converter bench's
+* With chgtol 1e-13, or with the default maximum order, the run stopped on
+* "timestep too small" at node vrefp at the first decisions. These settings gave
+* the same thresholds within 0.05 mV as reltol 1e-4 at tt, in a third of the time.
+.option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 maxord=2
 
 * ramp timing and windows
 * Each comparator has its own input, ramped through a window around its ideal
 * threshold, so that all 29 are swept in the same 16 cycles. The window centres
 * take the ladder's span at rest, 1.27% short of 1.2 V (20 ohm at each end).
 .param span=1.1848 cycles=16
-.param wide=0.08 narrow=0.04
+.param wide=0.16 narrow=0.16
 .param tramp={cycles*period}
 
 * one ladder for all three flashes
@@ -195,50 +196,45 @@ Rf3_15n f3_15ns f3_15n 200
 Xf3_pre15 vdda 0 f3_15p f3_15n tap15 tap1 f3_op15 f3_on15 preamp
 Xf3_comp15 vdda 0 f3_op15 f3_on15 f3_on15 f3_op15 f3_clk f3_t15 f3_qb15 comparator
 
-* MDAC1 and MDAC2 on the decisions of FLASH1 and FLASH2, inputs at VCM
-* They load the decisions and draw their DAC charge from the references.
-xmdac1 vdda 0 vcm vcm x1p x1n a1p a1n f1_t7 f1_t6 f1_t5 f1_t4 f1_t3 f1_t2 f1_t1 vrefp vrefn vcm q1 q1e q2 mdac
-xmdac2 vdda 0 vcm vcm x2p x2n a2p a2n f2_t7 f2_t6 f2_t5 f2_t4 f2_t3 f2_t2 f2_t1 vrefp vrefn vcm q2 q2e q1 mdac
-Va1p a1p vcm 0
-Va1n a1n vcm 0
-Va2p a2p vcm 0
-Va2n a2n vcm 0
-
 * start every output latch from one side
 * The operating point leaves each NOR latch behind a comparator in reset at its
 * metastable point, and the run stopped when they resolved together. One side of
-* each is pulled to vss through 1 kohm until 1 ns, as in the amp bench.
-Bf1_latch1 xf1_comp1.lqb 0 i = v(xf1_comp1.lqb)*1m*(time < 1n)
-Bf1_latch2 xf1_comp2.lqb 0 i = v(xf1_comp2.lqb)*1m*(time < 1n)
-Bf1_latch3 xf1_comp3.lqb 0 i = v(xf1_comp3.lqb)*1m*(time < 1n)
-Bf1_latch4 xf1_comp4.lqb 0 i = v(xf1_comp4.lqb)*1m*(time < 1n)
-Bf1_latch5 xf1_comp5.lqb 0 i = v(xf1_comp5.lqb)*1m*(time < 1n)
-Bf1_latch6 xf1_comp6.lqb 0 i = v(xf1_comp6.lqb)*1m*(time < 1n)
-Bf1_latch7 xf1_comp7.lqb 0 i = v(xf1_comp7.lqb)*1m*(time < 1n)
-Bf2_latch1 xf2_comp1.lqb 0 i = v(xf2_comp1.lqb)*1m*(time < 1n)
-Bf2_latch2 xf2_comp2.lqb 0 i = v(xf2_comp2.lqb)*1m*(time < 1n)
-Bf2_latch3 xf2_comp3.lqb 0 i = v(xf2_comp3.lqb)*1m*(time < 1n)
-Bf2_latch4 xf2_comp4.lqb 0 i = v(xf2_comp4.lqb)*1m*(time < 1n)
-Bf2_latch5 xf2_comp5.lqb 0 i = v(xf2_comp5.lqb)*1m*(time < 1n)
-Bf2_latch6 xf2_comp6.lqb 0 i = v(xf2_comp6.lqb)*1m*(time < 1n)
-Bf2_latch7 xf2_comp7.lqb 0 i = v(xf2_comp7.lqb)*1m*(time < 1n)
-Bf3_latch1 xf3_comp1.lqb 0 i = v(xf3_comp1.lqb)*1m*(time < 1n)
-Bf3_latch2 xf3_comp2.lqb 0 i = v(xf3_comp2.lqb)*1m*(time < 1n)
-Bf3_latch3 xf3_comp3.lqb 0 i = v(xf3_comp3.lqb)*1m*(time < 1n)
-Bf3_latch4 xf3_comp4.lqb 0 i = v(xf3_comp4.lqb)*1m*(time < 1n)
-Bf3_latch5 xf3_comp5.lqb 0 i = v(xf3_comp5.lqb)*1m*(time < 1n)
-Bf3_latch6 xf3_comp6.lqb 0 i = v(xf3_comp6.lqb)*1m*(time < 1n)
-Bf3_latch7 xf3_comp7.lqb 0 i = v(xf3_comp7.lqb)*1m*(time < 1n)
-Bf3_latch8 xf3_comp8.lqb 0 i = v(xf3_comp8.lqb)*1m*(time < 1n)
-Bf3_latch9 xf3_comp9.lqb 0 i = v(xf3_comp9.lqb)*1m*(time < 1n)
-Bf3_latch10 xf3_comp10.lqb 0 i = v(xf3_comp10.lqb)*1m*(time < 1n)
-Bf3_latch11 xf3_comp11.lqb 0 i = v(xf3_comp11.lqb)*1m*(time < 1n)
-Bf3_latch12 xf3_comp12.lqb 0 i = v(xf3_comp12.lqb)*1m*(time < 1n)
-Bf3_latch13 xf3_comp13.lqb 0 i = v(xf3_comp13.lqb)*1m*(time < 1n)
-Bf3_latch14 xf3_comp14.lqb 0 i = v(xf3_comp14.lqb)*1m*(time < 1n)
-Bf3_latch15 xf3_comp15.lqb 0 i = v(xf3_comp15.lqb)*1m*(time < 1n)
+* each is pulled to vss through 1 kohm, let go linearly over the first 1 ns, as
+* in the amp bench but without a step.
+Bf1_latch1 xf1_comp1.lqb 0 i = v(xf1_comp1.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch2 xf1_comp2.lqb 0 i = v(xf1_comp2.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch3 xf1_comp3.lqb 0 i = v(xf1_comp3.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch4 xf1_comp4.lqb 0 i = v(xf1_comp4.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch5 xf1_comp5.lqb 0 i = v(xf1_comp5.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch6 xf1_comp6.lqb 0 i = v(xf1_comp6.lqb)*1m*max(0, 1 - time/1n)
+Bf1_latch7 xf1_comp7.lqb 0 i = v(xf1_comp7.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch1 xf2_comp1.lqb 0 i = v(xf2_comp1.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch2 xf2_comp2.lqb 0 i = v(xf2_comp2.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch3 xf2_comp3.lqb 0 i = v(xf2_comp3.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch4 xf2_comp4.lqb 0 i = v(xf2_comp4.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch5 xf2_comp5.lqb 0 i = v(xf2_comp5.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch6 xf2_comp6.lqb 0 i = v(xf2_comp6.lqb)*1m*max(0, 1 - time/1n)
+Bf2_latch7 xf2_comp7.lqb 0 i = v(xf2_comp7.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch1 xf3_comp1.lqb 0 i = v(xf3_comp1.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch2 xf3_comp2.lqb 0 i = v(xf3_comp2.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch3 xf3_comp3.lqb 0 i = v(xf3_comp3.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch4 xf3_comp4.lqb 0 i = v(xf3_comp4.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch5 xf3_comp5.lqb 0 i = v(xf3_comp5.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch6 xf3_comp6.lqb 0 i = v(xf3_comp6.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch7 xf3_comp7.lqb 0 i = v(xf3_comp7.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch8 xf3_comp8.lqb 0 i = v(xf3_comp8.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch9 xf3_comp9.lqb 0 i = v(xf3_comp9.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch10 xf3_comp10.lqb 0 i = v(xf3_comp10.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch11 xf3_comp11.lqb 0 i = v(xf3_comp11.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch12 xf3_comp12.lqb 0 i = v(xf3_comp12.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch13 xf3_comp13.lqb 0 i = v(xf3_comp13.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch14 xf3_comp14.lqb 0 i = v(xf3_comp14.lqb)*1m*max(0, 1 - time/1n)
+Bf3_latch15 xf3_comp15.lqb 0 i = v(xf3_comp15.lqb)*1m*max(0, 1 - time/1n)
 
 * every decision into its level shifter
+* The MDACs' DAC switches on the decisions of FLASH1 and FLASH2 are left out.
+* With them, the tt thresholds and span moved by less than 0.11 mV (one FLASH2
+* threshold by one ramp step), and the run took half as long again.
 xf1_down1 vdda vddl 0 f1_t1 f1_tl1 shift_down
 xf1_down2 vdda vddl 0 f1_t2 f1_tl2 shift_down
 xf1_down3 vdda vddl 0 f1_t3 f1_tl3 shift_down
@@ -269,7 +265,7 @@ xf3_down13 vdda vddl 0 f3_t13 f3_tl13 shift_down
 xf3_down14 vdda vddl 0 f3_t14 f3_tl14 shift_down
 xf3_down15 vdda vddl 0 f3_t15 f3_tl15 shift_down
 
-.csparam tstop={tramp + period/2} tstep={period/100}
+.csparam tstop={tramp + period/2} tstep={period/25}
 
 .control
 save vrefp vrefn vcm

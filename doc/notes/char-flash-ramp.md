@@ -10,8 +10,20 @@ Not found. The node named is only where the convergence test failed first (amp b
 
 ## Fix
 
-The deck uses the tolerances of comp_offset (abstol 0.1 nA, vntol 10 uV, chgtol 1e-16) with the kit header's reltol of 1e-4, and keeps KLU. The tt run then reaches its end, at the cost of about 1,700 time points a clock period. A 4.5-cycle copy with reltol 1e-3 and chgtol 1e-16 also ran to its end with about 900 points a period, but was not run at the other corners.
+The first working deck used the tolerances of comp_offset (abstol 0.1 nA, vntol 10 uV, chgtol 1e-16) with the kit header's reltol of 1e-4, and kept KLU. The tt run then reached its end, at the cost of about 1,460 time points a clock period and 11 minutes for 16 cycles, too dear for the CI budget.
 
-## Run time
+Copies of the tt deck, run by hand with ngspice in the char bench's run folder, then gave:
 
-The ramp is the dearest part of the characterisation, and it does not fit the 3 core-minute budget: 16 cycles took about 11 minutes at tt. A ramp through full scale on the shared flash inputs would take far longer, because the 15 FLASH3 windows are then visited one after the other. That is why every comparator has its own input here.
+| Change | Time points | Ramp time | Result |
+|---|---|---|---|
+| 16 cycles, reltol 1e-4, largest step period/100, with the MDACs | 24,000 | 667 s | reference |
+| largest step period/25, without the MDACs | 23,427 | 462 s | thresholds and span within 0.11 mV, one FLASH2 threshold one ramp step away |
+| reltol 2e-3, chgtol 1e-13 | | | stopped at 447 ns, node vrefp |
+| reltol 1e-3, chgtol 1e-13 | | | stopped at 1.8 ns, node vrefp |
+| reltol 2e-3, chgtol 1e-16, maxord 2 | 7,691 | 154 s | every threshold within 0.05 mV of the reference |
+
+The latch pull-downs at the start now open linearly over 1 ns instead of in one step. The deck keeps the last set of options, leaves the MDACs out, and ramps over 16 cycles through ±160 mV around each ideal threshold in 20 mV steps. The wider window measures a comparator whose offset is several times the designed one, as the FLASH3 fault draws, instead of stopping the characterisation.
+
+## Remaining limits
+
+Each comparator has its own input, because a ramp through full scale on the shared flash inputs would visit the 15 FLASH3 windows one after the other. The run therefore holds the kickback of the shared ladder taps but not that of neighbouring comparators on a shared input node. Without mismatch every threshold of a flash falls in the same ramp step, so nominal thresholds are known to ±10 mV.

@@ -12,11 +12,11 @@ The script prints each parameter as `param NAME VALUE UNIT corner CORNER from DE
 |---|---|---|
 | `mdac_caps.sp` | both MDACs with every switch open, each bottom plate driven by a 1 MHz source, each top plate held by an ammeter | `mdac*_cs_*`, `mdac*_cf_*` |
 | `amp_loop.sp` | the amp bench's two copies (bias, amp, cmfb, both MDACs, FLASH2 and FLASH3, one ladder) at lp = 0 | `amp_gain_*`, `amp_fc_*`, `amp_slew_*`, `amp_cin_f` |
-| `flash_ramp.sp` | the 29 comparators (FLASH3 with its preamplifiers) on one ladder, the clock inverters of the flashes, both MDACs on the decisions of FLASH1 and FLASH2, a level shifter on every decision | `flash*_th_*`, `ref_span_v`, `vcm_v` |
+| `flash_ramp.sp` | the 29 comparators (FLASH3 with its preamplifiers) on one ladder, the clock inverters of the flashes, a level shifter on every decision | `flash*_th_*`, `ref_span_v`, `vcm_v` |
 
 The open-loop gain is output over gate voltage at 1 Hz. The crossover is that of the loop gain T, from a voltage and a current injection at the active pair's gates, so it holds each MDAC's feedback factor. The input capacitance is the differential current into the active gates over their voltage at 1 MHz with the loop closed, and the larger of the two pairs is given. The slew rate is the largest slope of the differential output after one DAC unit is switched (1.2 V differential), the slower of the two edges, with the CMFB clocks held.
 
-In the ramp, every comparator has its own input through 200 ohm a side, ramped over 16 clock periods through a window around its ideal threshold (±80 mV in 10 mV steps for FLASH1 and FLASH2, ±40 mV in 5 mV steps for FLASH3). The clocks are those of `tb/sources.spice` at 10 MS/s. Each decision is read 20 ns after its clock edge, and the threshold is the mean of the input at the last low and the first high decision. The reference span and VCM are averages at the reference nodes after the first period, with the ladder and both MDACs as their load.
+In the ramp, every comparator has its own input through 200 ohm a side, ramped over 16 clock periods through ±160 mV around its ideal threshold, in 20 mV steps. The clocks are those of `tb/sources.spice` at 10 MS/s. Each decision is read 20 ns after its clock edge, and the threshold is the mean of the input at the last low and the first high decision. A comparator that does not change its decision within the window is given the window's edge and a note in the log, and the command benches count such thresholds as `thresholds_at_edge`, so that the model's error there is a lower bound. The reference span and VCM are averages at the reference nodes after the first period, with the ladder as their load.
 
 ## Sanity ranges
 
@@ -32,7 +32,9 @@ In the ramp, every comparator has its own input through 200 ohm a side, ramped o
 | feedback capacitor | 130 to 170 fF |
 | threshold | within its window of the ideal value scaled by `ref_span_v` |
 
-## Results
+## Results of the first deck
+
+The figures below come from the first deck, with 16 cycles through ±80 mV (FLASH1, FLASH2) and ±40 mV (FLASH3) windows, reltol 1e-4 and both MDACs on the decisions, run as a `char` command bench that is no longer in the configuration. The present deck gave the same thresholds within 0.1 mV at tt (ramp note).
 
 From the schematic, with the extracted amp, `signoff sim signoff/gavra.toml char --corner CORNER`:
 
@@ -64,3 +66,7 @@ With mismatch, `signoff sim signoff/gavra.toml char --corner tt --samples 2 -j 2
 | ff_hot | 1.7 s | 45.7 s | 622 s | 11.2 min |
 
 The whole run is the time from the command's start to its log, and other simulations shared the machine. The ramp does not fit a budget of 3 core-minutes (ramp note).
+
+## Run time of the present deck
+
+At tt a 24-cycle version of the present deck took 4.4 min for the whole characterisation, 1 min of it for the amplifier and 3.3 min for the ramp. The deck now runs 16 cycles. With the FLASH3 preamplifier's inputs at minimum size (the `flash3_preamp_min` fault applied to a copy), two tt mismatch samples gave FLASH3 thresholds up to 81 mV from their ideal values, and in one of them a threshold lay beyond the 160 mV window. That stopped the characterisation, which is why thresholds beyond the window are now kept at its edge.
