@@ -140,7 +140,7 @@ def run_folder(spec, bench, corner):
 def bench_log(spec, bench, corner, name):
     """Log of a run folder that prints the named figure."""
     base = spec / bench / corner
-    candidates = [base / "run.log", base / "post.log", base / "converter" / "run.log"]
+    candidates = [base / "run.log", base / "command.log", base / "post.log", base / "converter" / "run.log"]
     for path in candidates:
         if path.exists() and name in read_figures(path):
             return path
@@ -352,7 +352,9 @@ def worst_mismatch_sample(spec):
         raise InputError(f"{spec / 'model_mc'} holds no CORNER_sample_N run folders")
     sndr = []
     for folder in folders:
-        log = folder / "run.log"
+        log = folder / "command.log"
+        if not log.exists():
+            log = folder / "run.log"
         sndr.append((log_values(log, "sndr_db")[-1], folder))
     return min(sndr, key=lambda pair: pair[0])
 
