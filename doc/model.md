@@ -62,20 +62,20 @@ A step too small to slew settles as v(t) = vo - e0 exp(-t / tau). Comparator i o
 
 ## Parameters
 
-Every parameter comes from the characterisation runs that the adc10 bench makes at its own corner, for the 10 MS/s range. The 2.5 MS/s range needs its own file. `tests/cases/model/ideal.params` holds an ideal core (75 fF units, 150 fF feedback capacitors, an amplifier of 1e9 gain, 1 THz crossover and 1e15 V/s, ideal thresholds) that the tests and the logic bench use.
+Every parameter comes from the characterisation that the adc10 and model_mc benches make at their own corner (`tb/char/characterise.py`, characterisation note), for the 10 MS/s range. Each run prints every parameter with its name, unit and corner in its log, and leaves the file as `char/params.txt` in its run folder. The 2.5 MS/s range needs its own file. `tests/cases/model/ideal.params` holds an ideal core (75 fF units, 150 fF feedback capacitors, an amplifier of 1e9 gain, 1 THz crossover and 1e15 V/s, ideal thresholds) that the tests and the logic bench use.
 
 | Name | Unit | Meaning | Source |
 |---|---|---|---|
-| `ref_span_v` | V | VREFP - VREFN on chip, at the MDACs and the ladder ends; full scale is ±ref_span_v | transient of the whole converter |
+| `ref_span_v` | V | VREFP - VREFN on chip, at the MDACs and the ladder ends; full scale is ±ref_span_v | `tb/char/flash_ramp.sp`, average at the reference nodes |
 | `vcm_v` | V | common mode of the references and the amplifier output | same run |
-| `amp_gain_mdac1`, `amp_gain_mdac2` | V/V | amplifier open-loop DC gain with MDAC1's and MDAC2's load | amp bench, gain_db of each load |
-| `amp_fc_mdac1_hz`, `amp_fc_mdac2_hz` | Hz | crossover of the loop gain T in each amplify phase | amp bench, loop probe |
-| `amp_slew_mdac1_vps`, `amp_slew_mdac2_vps` | V/s | differential output slew rate in each amplify phase | amp bench, step |
-| `amp_cin_f` | F | capacitance of one active amplifier input | amp input pair at its operating point |
-| `mdac1_cs_p_1` .. `mdac1_cs_p_8`, `mdac1_cs_n_1` .. `mdac1_cs_n_8` | F | MDAC1 sampling units; unit k (1 to 7) follows thermometer bit k, unit 8 goes to VCM | mdac cell's capacitor instances |
+| `amp_gain_mdac1`, `amp_gain_mdac2` | V/V | amplifier open-loop DC gain with MDAC1's and MDAC2's load | `tb/char/amp_loop.sp`, output over gate voltage at 1 Hz |
+| `amp_fc_mdac1_hz`, `amp_fc_mdac2_hz` | Hz | crossover of the loop gain T in each amplify phase | `tb/char/amp_loop.sp`, voltage and current injection |
+| `amp_slew_mdac1_vps`, `amp_slew_mdac2_vps` | V/s | differential output slew rate in each amplify phase | `tb/char/amp_loop.sp`, one DAC unit switched |
+| `amp_cin_f` | F | capacitance of one active amplifier input | `tb/char/amp_loop.sp`, gate current at 1 MHz with the loop closed |
+| `mdac1_cs_p_1` .. `mdac1_cs_p_8`, `mdac1_cs_n_1` .. `mdac1_cs_n_8` | F | MDAC1 sampling units; unit k (1 to 7) follows thermometer bit k, unit 8 goes to VCM | `tb/char/mdac_caps.sp`, current into each top plate at 1 MHz, mismatch drawn where the run has it |
 | `mdac1_cf_p`, `mdac1_cf_n` | F | MDAC1 feedback capacitors | same |
 | `mdac2_...` | F | the same for MDAC2 | same |
-| `flash1_th_1` .. `flash1_th_7` | V | FLASH1 thresholds at the converter input, offsets included; ideal (i - 4)/4 ref_span_v | slow-ramp threshold run of the flashes |
+| `flash1_th_1` .. `flash1_th_7` | V | FLASH1 thresholds at the converter input, offsets included; ideal (i - 4)/4 ref_span_v | `tb/char/flash_ramp.sp`, slow ramp of every comparator |
 | `flash2_th_1` .. `flash2_th_7` | V | FLASH2 thresholds at the amplifier output; ideal (i - 4)/4 ref_span_v | same |
 | `flash3_th_1` .. `flash3_th_15` | V | FLASH3 thresholds at the amplifier output; ideal (j - 8)/8 ref_span_v | same |
 
@@ -89,7 +89,7 @@ The thresholds are absolute differential voltages. They scale with the on-chip r
 | the same with FLASH1 comparators 2 and 4 moved by 150 mV (`flash1_moved.params`) | every code unchanged |
 | the same with MDAC1's feedback capacitors doubled (`mdac1_gain2.params`) | SNDR 26.1 dB |
 
-These are model figures, made by `make unit` (`tests/test_model.py`) with the spectrum of `scripts/spectrum.py`. No transistor parameter file exists yet, so no model figure of the designed circuit is given here.
+These are model figures, made by `make unit` (`tests/test_model.py`) with the spectrum of `scripts/spectrum.py`. The model's figures for the designed circuit (model_agreement, model_mc, model_dnl) are in the README's results and the datasheet.
 
 ## Logic bench
 

@@ -61,3 +61,15 @@ The times are wall-clock minutes of one core each, with five to twelve other ngs
 ## Run time with the drawn amp
 
 In the CI run of commit 7c240ca, with the amp simulated from its extraction and eight runs sharing the eight cores, the six whole-converter runs took 21.3 to 23.3 min each (10 MS/s 21.3 to 21.8 min, 2.5 MS/s 23.1 to 23.3 min). `minutes` on both benches is now 47, twice the slowest.
+
+## Third cut, with the model stage
+
+The model stage adds the characterisation to every adc10 run, the six mismatch runs of model_mc and the FLASH3 fault that repeats them. Three changes were measured against the budget:
+
+| Change | Measured by | Effect |
+|---|---|---|
+| At 2.5 MS/s, largest step 16 ns instead of 8 ns, with the logic's co-simulation delay raised from 10 to 20 ns so that it stays above the step | `signoff sim signoff/gavra.toml adc2p5 --corner tt` on two copies side by side, extracted amp | 22.7 min to 21.6 min, all 128 codes the same, SNDR 50.72 dB in both |
+| amp bench's clocked run 10 cycles after the common-mode step instead of 16, comp_offset 7 bisection steps instead of 8 | judged only by the CI run that followed | the amp rows come from the AC analysis and do not move; the offsets are known to 3.1 mV instead of 1.6 mV |
+| threshold ramp of the characterisation with the converter bench's tolerances (chgtol 1e-16, maxord 2), a largest step of period/25 and no MDACs on the decisions | the ramp copies of the characterisation ramp note | ramp 667 s to 136 s, thresholds within 0.1 mV |
+
+A tt run of the adc10 command (`signoff sim signoff/gavra.toml adc10 --corner tt`) took 25.3 min, of which the transistor converter took about 21 and the characterisation about 3.5. One model_mc sample took 3.6 min.
