@@ -106,9 +106,9 @@ unit: venv model
 	$(PYTHON) -m unittest discover -s tests -v
 
 # one whole-converter run at the typical corner
-# signoff sim also exits non-zero while a row of the bench has no value yet
-# (see signoff/pending), so the run counts as done when its post script has
-# drawn the spectrum.
+# signoff sim also exits non-zero when a row of the bench is missed, so the
+# run counts as done when it has drawn the spectrum, and a missed row is
+# reported after the figures.
 adc10 adc2p5: all
 	@status=0; signoff sim $(CONFIG) $@ --corner tt || status=$$?; \
 	run=build/signoff/gavra.sim.$@/spec/$@/tt; \
@@ -118,7 +118,7 @@ adc10 adc2p5: all
 	fi; \
 	cp $$run/spectrum.png build/$@_spectrum.png; \
 	echo "spectrum in build/$@_spectrum.png"; \
-	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: a row above has no value or is missed"; fi
+	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: a row above is missed or has no value"; fi
 
 # whole converter 2 dB beyond full scale, outside CI
 overrange: all
