@@ -153,7 +153,7 @@ def corner_of(where):
     return where.split(",")[0].split()[0] if where.strip() else ""
 
 
-def spread(entries, low=None, high=None):
+def spread(entries, low=None, high=None, needs_typical=True):
     """Least, typical and greatest value, and the worst against the limits.
 
     Typical is the worst value at tt, since a row often holds several values
@@ -163,7 +163,7 @@ def spread(entries, low=None, high=None):
         raise InputError("a row has no values")
     values = np.array([value for _, value in entries], dtype=float)
     typical = [(where, value) for where, value in entries if corner_of(where) == "tt"]
-    if not typical:
+    if not typical and needs_typical:
         raise InputError("a row has no value at tt")
 
     def worst_of(pairs):
@@ -174,7 +174,7 @@ def spread(entries, low=None, high=None):
         return min(pairs, key=lambda pair: pair[1])
 
     worst_where, worst = worst_of(entries)
-    return {"min": float(values.min()), "typ": worst_of(typical)[1], "max": float(values.max()),
+    return {"min": float(values.min()), "typ": worst_of(typical)[1] if typical else None, "max": float(values.max()),
             "worst": worst, "worst_where": worst_where}
 
 
@@ -242,26 +242,34 @@ def key_figures(build, repository):
             raise InputError(f"the configuration has no [[spec]] row {name}")
         low, high = limits[name].get("min"), limits[name].get("max")
         entries = [(where, value) for where, value, _ in values[name]]
-        picked = spread(entries, low, high)
+        # rows that the specification runs only away from tt have no typical value
+        picked = spread(entries, low, high, needs_typical="tt" in limits[name].get("corners", ["tt"]))
+        typical = "not run at tt" if picked["typ"] is None else None
         bench = limits[name]["figure"].split(".")[0]
         statistic = limits[name].get("statistic")
         limit = limit_text(low, high, unit)
         if name == "sndr_10":
             limit = f"at least {limits['sndr_10_typ']['min']:g} dB at tt, {low:g} dB at every corner"
-        if name not in items:
+        # stretch rows are printed by signoff and judge nothing
+        if limits[name].get("stretch"):
+            inside = (low is None or picked["min"] >= low) and (high is None or picked["max"] <= high)
+            met = "yes (stretch)" if inside else "no (stretch)"
+        elif name not in items:
             raise InputError(f"report.json judges no row {name}")
-        met = "yes" if items[name] == "pass" else ("no (pending)" if f"gavra:spec:{name}" in pending else "no")
+        else:
+            met = "yes" if items[name] == "pass" else ("no (pending)" if f"gavra:spec:{name}" in pending else "no")
         if name == "sndr_10" and items.get("sndr_10_typ") != "pass":
             met = "no"
         if statistic == "3sigma":
             cells = (f"{picked['min']:.3g}", f"{np.mean([picked['min'], picked['max']]):.3g} (mean)", f"{picked['max']:.3g}")
         elif statistic:
-            cells = ("", f"{picked['typ']:.3g}", "")
+            cells = ("", typical or f"{picked['typ']:.3g}", "")
         elif len(entries) == 1:
-            cells = ("", f"{picked['typ']:.4g}", "")
+            cells = ("", typical or f"{picked['typ']:.4g}", "")
         else:
-            cells = (f"{picked['min']:.4g}", f"{picked['typ']:.4g}", f"{picked['max']:.4g}")
-        lines.append(f"| {label} | {cells[0]} | {cells[1]} | {cells[2]} | {limit} | {SOURCES.get(bench, EXTRACTED)} | {met} |")
+            cells = (f"{picked['min']:.4g}", typical or f"{picked['typ']:.4g}", f"{picked['max']:.4g}")
+        source = "model against extracted amp" if name == "model_agreement" else SOURCES.get(bench, EXTRACTED)
+        lines.append(f"| {label} | {cells[0]} | {cells[1]} | {cells[2]} | {limit} | {source} | {met} |")
     return verdict, lines
 
 
@@ -663,7 +671,7 @@ These figures come from `make noise`, which runs tb/noise.sp as `signoff sim tb/
 
 The range_switch bench toggles `lp` and the clock rate together, both ways, with the extracted amp. A conversion counts as invalid until the output common mode is within 5 mV of its settled value and every current within 1% of its final value.
 
-| Corner | Worst bias current error 2 us after the change (%) | Output common mode 2 us after the change, from its settled value (mV) | Invalid conversions after the change |
+| Corner | Worst bias current error 2 us after the change (%) | Output common mode 2 us after the change, from VCM (mV) | Invalid conversions after the change |
 |---|---|---|---|
 """ + "\n".join(range_rows) + """
 
@@ -702,8 +710,8 @@ def generate(build, out, model, noise_record):
         ("spectra", lambda: transistor_spectra(build, figures, run)),
         ("density", lambda: model_linearity(build, model, figures, work, run)),
         ("sweeps", lambda: model_sweeps(build, model, figures, work, run)),
-        ("power", lambda: (*supply_power(bench_log(spec, "adc10", "tt", "power_mw")),
-                           *supply_power(bench_log(spec, "adc2p5", "tt", "power_mw")),
+        ("power", lambda: (*supply_power(bench_log(spec, "adc10", "tt", "i_vdda")),
+                           *supply_power(bench_log(spec, "adc2p5", "tt", "i_vdda")),
                            amp_power(spec, 0), amp_power(spec, 1))),
         ("noise", lambda: read_noise(noise_record)),
         ("range", lambda: range_switch(spec)),

@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work started, by r
      - One CI pass cost 226 core-minutes of simulation, too close to the 240 that fit 30 minutes on 8 cores once the drawn amp, the second comparator kind and the new range switch are added.
      - minor
      - Looser step control in the whole-converter bench, with the codes of a typical run at each rate compared before and after.
-     - the core-minutes that ``make test`` prints from the run folders, in the README; the pass still costs more than 240 and stands in ``signoff/pending``
+     - the core-minutes that ``make test`` prints from the run folders, in the README; with the model stage the pass costs 325 core-minutes, more than 240, and stands in ``signoff/pending`` after three recorded cuts (converter run-time note)
    * - 29
      - The 85/15 tail split and the quarter-current range are ratios of mirror units, and their mismatch had never been simulated.
      - minor

@@ -20,42 +20,69 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-Every figure below comes from the CI run of commit 3a8addc (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot.
+Every figure below comes from the CI run of commit 5ced23f (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
-| sndr_10_typ (tt) | at least 45 dB | 50.37 dB (SFDR 58.8 dB) | extracted amp | yes |
-| sndr_10 | at least 43 dB | 49.19 dB at ff_hot (49.53 at ss_cold) | extracted amp | yes |
-| sndr_2p5 | at least 43 dB | 49.43 dB at ss_cold (50.73 at tt, 50.26 at ff_hot) | extracted amp | yes |
-| power_10 (tt) | at most 10 mW | 5.11 mW | extracted amp | yes |
-| power_2p5 (tt) | at most 3.5 mW | 2.29 mW | extracted amp | yes |
-| amp_gain | at least 66 dB | 94.05 dB at ff_hot, lp = 0 | extracted amp | yes |
-| amp_pm | at least 55 deg | 71.35 deg at ff_hot, lp = 1 | extracted amp | yes |
-| amp_cm_pm | at least 45 deg | 76.80 deg at ss_cold, lp = 1 | extracted amp | yes |
-| mdac_gain_error | within ±0.6 % | -0.378 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
-| comp_offset (FLASH2, bare comparator) | at most 15 mV | 9.67 mV (sigma of 30 samples, tt) | schematic | yes |
-| comp_offset_flash1 (project row) | at most 15 mV | 9.39 mV (sigma of 30 samples, tt) | schematic | yes |
-| comp_offset_preamp (project row, FLASH3) | at most 15 mV | 4.63 mV (sigma of 30 samples, tt) | schematic | yes |
-| range_switch | at most 1 % | 0.146 % at ff_hot | extracted amp | yes |
-| range_ratio (project row) | at most 5 % | 0.107 % at ff_hot | extracted amp | yes |
+| sndr_10_typ (tt) | at least 45 dB | 50.55 dB (SFDR 61.2 dB) | extracted amp | yes |
+| sndr_10 | at least 43 dB | 49.43 dB at ss_cold (49.69 at ff_hot) | extracted amp | yes |
+| sndr_2p5 | at least 43 dB | 49.24 dB at ss_cold (50.72 at tt, 50.12 at ff_hot) | extracted amp | yes |
+| power_10 (tt) | at most 10 mW | 5.35 mW | extracted amp | yes |
+| power_2p5 (tt) | at most 3.5 mW | 2.37 mW | extracted amp | yes |
+| amp_gain | at least 66 dB | 94.69 dB at ff_hot, lp = 0 | extracted amp | yes |
+| amp_pm | at least 55 deg | 72.90 deg at ff_hot, lp = 1 | extracted amp | yes |
+| amp_cm_pm | at least 45 deg | 76.52 deg at ss_cold, lp = 1 | extracted amp | yes |
+| mdac_gain_error | within ±0.6 % | -0.382 % to +0.238 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
+| comp_offset (FLASH2, bare comparator) | at most 15 mV | 9.77 mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_flash1 (project row) | at most 15 mV | 9.58 mV (sigma of 30 samples, tt) | schematic | yes |
+| comp_offset_preamp (project row, FLASH3) | at most 15 mV | 4.76 mV (sigma of 30 samples, tt) | schematic | yes |
+| range_switch | at most 1 % | 0.261 % at ss_cold | extracted amp | yes |
+| range_ratio (project row) | at most 5 % | 0.103 % at ff_hot | extracted amp | yes |
 | bias_startup | at most 10 us | 0.33 us at ss_cold | schematic | yes |
-| tail_ratio_match (project row) | within ±5 % | -0.77 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
-| range_ratio_match (project row) | within ±5 % | +7.40 % (mean and 3 sigma of 30 samples, tt) | extracted amp | no (pending) |
-| model_agreement, logic rows | | not built yet | | open (pending) |
+| tail_ratio_match (project row) | within ±5 % | -0.22 % to +0.29 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
+| range_ratio_match (project row) | within ±5 % | -1.99 % to +3.56 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
+| model_agreement | at most 1.5 dB | 0.763 dB at tt (0.064 at ss_cold, 0.506 at ff_hot); the goal of 0.5 dB is missed at tt | model against extracted amp | yes |
+| model_sndr_4096 (stretch) | at least 47 dB | 49.37 dB (ss_cold, 3 mismatch draws at each of ss_cold and ff_hot) | model | yes |
+| model_sfdr_4096 (stretch) | at least 60 dB | 66.42 dB (ff_hot) | model | yes |
+| model_dnl (project row) | at most 0.5 LSB | 0.047 LSB (ss_cold), no missing code | model, 65,536 points | yes |
+| logic_bench | 0 failures | 0 of 31,744 vectors | model and RTL, Verilator | yes |
+| logic_reset | 0 unknown bits | 0 | RTL, Icarus | yes |
+| logic_slack | at least 0 ns | 0.121 ns (hold, fast); setup 36.98 ns (slow) | routed netlist, OpenSTA in the stock flow | yes |
+| logic_routing | 0 violations | 0 | routed layout | yes |
+| amp_open_loop_gain (`signoff/amp.toml`) | at least 66 dB | 94.77 dB at ff_hot | extracted amp | yes |
 
-Both circuit faults (startup_open, comparator_min_pair) failed their rows in that CI run, and the layout fault (amp_layout_via) failed LVS in `signoff/amp.toml`.
+Every planted fault failed its row in that CI run: startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), flash3_preamp_min (model_dnl, up to 0.92 LSB, 5 of its 6 mismatch draws over 0.5 LSB, through the thresholds that the model takes from the slow ramp), logic_align (logic_bench, 9793 failures), and amp_layout_via (LVS of `signoff/amp.toml`).
 
-A row that is not met, and every part that is not built yet, stands in `signoff/pending` with its reason. The tail range ratio of the amp (range_ratio_match) is the one measured row that is not met. Its spread and its offset come from the tail mirror's single reference device, and the fix is a change to the amp. Longer tail units met the bound in two trials on the schematic, but they are not drawn or run in the converter yet (matching note under `doc/notes/`).
+Every part of the specification is built, and every row is met. One item stands in `signoff/pending`: the simulation budget of a CI pass (below, under Run time). The datasheet (`doc/datasheet.md`) is generated from this CI run.
 
 ![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
 
 The spectrum above is the tt run at 10 MS/s of that CI run (extracted amp), 128 samples at bin 13.
 
-Two common-mode readings are worse than the plan's budget, and neither is mended yet. The output common mode at the first sample of the converter run is -6.9 mV from VCM at ff_hot, 10 MS/s (within 5 mV at the other five runs), because the extracted amp holds its output common mode a few millivolts low (the amp bench reads -2 to -8 mV on the extracted amp against -0.02 mV on the schematic). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode settles 40 to 65 mV below VCM, while the converter bench stays within 7 mV. That difference is not explained yet.
+The output common mode of the extracted amp sits above VCM: 8.6 to 16.0 mV at lp = 0 and 3.4 to 7.4 mV at lp = 1 in the amp bench's operating point, and 7.0 to 16.6 mV at the first sample of the converter runs. It is a settled offset, not a settling error, and it follows the second stage's current, which the first-stage loop sets through the 12 u / 3 u tail array (matching note under `doc/notes/`). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode 2 us after a range change still reads -69 to +13 mV from VCM. That reading is what the invalid conversions below count, and it is not explained further yet.
+
+### Model
+
+The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) holds both MDACs with their per-unit capacitors, finite gain, one-pole settling and slew, the 29 thresholds and the on-chip reference span, and it runs `rtl/gavra_correct.sv` itself under Verilator. The adc10 bench is a command (`tb/converter.py`): it runs the transistor converter, characterises the blocks at the same corner (`tb/char/`), runs the model on the transistor run's stimulus and prints both SNDRs and their difference. Each parameter is printed in the run's log with its name, unit and corner. model_mc (`tb/model_mc.py`) repeats the characterisation with mismatch drawn and runs the model over 4096 points for its spectrum and over 65,536 points for code density.
+
+### Correction logic
+
+`gavra_correct` goes through the kit's stock OpenROAD flow on sg13g2_stdcell by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % early and late derates. All figures are from the flow bench of the CI run of commit 5ced23f.
+
+| Figure | Value |
+|---|---|
+| Die area (routed, with the power ring) | 19,811 um2 (core 10,729 um2, cells 3,759 um2) |
+| Cells (without fill) | 289 |
+| Worst setup / hold slack, slow | 36.98 ns / 0.359 ns |
+| Worst setup / hold slack, fast | 38.70 ns / 0.121 ns |
+| Routing violations | 0 |
+| Power, fast corner (slow corner) | 0.085 mW (0.056 mW) |
+
+The power comes from the flow's final report with every thermometer bit toggling once every two cycles and rst_n held, well above what a sine gives, so it errs high. The converter's power rows leave the logic out.
 
 ### Range change
 
-You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.2% in 2 us, and the amplifier's own currents are within 1% from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1% of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit 3a8addc). Discard them.
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.27 % in 2 us, and the amplifier's own currents are within 1 % from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1 % of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit 5ced23f). Discard them.
 
 ## Sign-off
 
@@ -107,51 +134,65 @@ The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Area | 20196 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit 3a8addc |
+| Area | 21386 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit 5ced23f |
 | DRC, LVS | no violation, match | same run |
-| Open-loop gain, MDAC1 load, lp = 0 | 94.13 dB at ff_hot (101.9 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
+| Open-loop gain, MDAC1 load, lp = 0 | 94.77 dB at ff_hot (101.8 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
 
 The converter benches take the amp from `build/layout/amp_merged.spice`, which `make all` writes from `signoff extract`. Magic gives every finger its own device, and the merge joins the fingers that share their nets into one device with the summed width and junction areas. Every extracted capacitor is kept.
 
 ## Running
 
-You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, GNU make, Python 3 with venv, and `signoff`. `$PYTHON_EXE` must name a Python with the `klayout` module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scipy, matplotlib) are installed into `.venv` from `requirements.txt` by the Makefile.
+You need the tools of the kit image on your PATH: ngspice 45 with d_cosim, xschem, Magic, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock flow scripts in `$FLOW_HOME`, GNU make, Python 3 with venv, and `signoff`. `$PYTHON_EXE` must name a Python with the `klayout` module. The kit is read from `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scipy, matplotlib) are installed into `.venv` from `requirements.txt` by the Makefile.
+
+The two commands that you need most:
 
 | Command | What it does |
 |---|---|
-| `make adc10` | runs the whole converter at 10 MS/s at the typical corner, prints its SNDR and writes `build/adc10_spectrum.png` |
-| `make adc2p5` | the same at 2.5 MS/s |
+| `make adc10` | runs the whole converter at 10 MS/s at the typical corner, with its characterisation and the model, prints the SNDR of both and writes `build/adc10_spectrum.png` |
 | `make test` | builds everything, runs the unit tests, `signoff run signoff/amp.toml` and `signoff run signoff/gavra.toml`, and prints the pending list and the simulation time; this is what `.ci/run` calls |
+
+The others:
+
+| Command | What it does |
+|---|---|
+| `make adc2p5` | the whole converter at 2.5 MS/s at the typical corner |
+| `make model`, `make logic` | build the model, and the logic bench and reset test, under `build/` |
 | `make layout` | draws the amp with Magic into `build/layout/amp.gds` |
 | `make layout-png` | redraws `doc/amp_layout.png` from that GDS |
 | `make crossings` | runs every block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI, and writes `doc/crossings.md` |
+| `make noise`, `make overrange` | the noise estimate of MDAC1 and the amp, and the whole converter 2 dB beyond full scale, outside CI (`tb/records.toml`) |
+| `make datasheet BUILD=path/to/build` | writes `doc/datasheet.md` and its plots from the `build/` folder of a finished CI run |
 
-`make adc10` succeeds when the run has drawn its spectrum, and fails when the run itself fails. `signoff sim` also exits non-zero while a row of the bench has no value yet (model_agreement, until the model is built), and the target then says so after the figures.
+`make adc10` succeeds when the run has drawn its spectrum, and fails when the run itself fails. `signoff sim` exits non-zero when a row of the bench is missed, and the target then says so after the figures.
 
 ### Run time
 
-One whole-converter run takes one core. In the CI run of commit 3a8addc, `.ci/run` took 38.3 min on 8 cores, and its simulations took 258.8 core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
+One whole-converter run takes one core. In the CI run of commit 5ced23f, `.ci/run` took 47.3 min on 8 cores, and its simulations took 325.3 core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
 
 | Part | Runs | Core-minutes |
 |---|---|---|
-| adc2p5 (3 corners) | 3 | 71.9 |
-| adc10 (3 corners) | 3 | 64.8 |
-| mdac_gain (20 samples, tt) | 20 | 27.6 |
-| amp (3 corners, both ranges) | 6 | 27.1 |
-| comparator_min_pair fault (comp_offset, 30 samples) | 31 | 24.0 |
-| comp_offset (30 samples, tt) | 30 | 22.3 |
-| range_switch (3 corners) | 3 | 17.1 |
-| ratio_match (30 samples, tt) | 30 | 1.8 |
-| startup and its startup_open fault | 13 | 1.4 |
-| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 |
-| **Total** | 143 | **258.8** |
+| adc10 (3 corners: converter, characterisation, model) | 3 | 77.7 |
+| adc2p5 (3 corners) | 3 | 71.2 |
+| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 7 | 32.0 |
+| mdac_gain (20 samples, tt) | 20 | 27.8 |
+| amp (3 corners, both ranges) | 6 | 25.1 |
+| model_mc (3 samples at ss_cold and ff_hot) | 6 | 24.6 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 31 | 24.3 |
+| range_switch (3 corners) | 3 | 20.2 |
+| comp_offset (30 samples, tt) | 30 | 17.2 |
+| ratio_match (30 samples, tt) | 30 | 1.6 |
+| flow (OpenROAD stock flow) | 1 | 1.4 |
+| startup and its startup_open fault | 13 | 1.5 |
+| logic and its logic_align fault | 3 | 0.0 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.7 |
+| **Total** | 160 | **325.3** |
 
-A tt run at each rate on the schematic showed what the converter bench's step control costs and changes: 27.1 min and 48.558 dB before against 19.5 min and 48.519 dB after at 10 MS/s (one code of 128 moved by one LSB), and 29.0 min against 22.0 min at 2.5 MS/s with all 128 codes the same (converter run-time note under `doc/notes/`). `minutes` on the whole-converter benches is 47, twice the 23.3 min of the slowest whole-converter run of the CI run of commit 7c240ca.
-
-The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores. The times are wall-clock minutes of each run with eight runs sharing the eight cores. The earlier CI run of commit 7c240ca cost 268.4, before comp_offset went from 12 to 8 search steps and to a 0.5 ns step limit. The budget stands in `signoff/pending` until a pass is measured within it.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores. The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores, and that budget stands in `signoff/pending`. The six whole-converter runs take 149 core-minutes on their own. Three cuts were measured before this run (a 16 ns step limit at 2.5 MS/s with the same 128 codes, shorter clocked runs in the amp and comp_offset benches, and a threshold ramp about five times faster with the same thresholds), and they are recorded with the earlier ones in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 
+- `doc/datasheet.md` is the datasheet, generated by `doc/datasheet.py` from a CI run's logs.
+- `doc/model.md` is the user guide of the real-number model and its logic bench.
 - `doc/design_review.rst` holds the findings of the design review and the test or run that covers each.
 - `doc/crossings.md` holds every block's shortest bench at every crossing, from `make crossings`.
-- `doc/notes/` holds one note for each design failure met on the way, with its cause and fix.
+- `doc/notes/` holds one note for each design failure met on the way, with its cause and fix, and the recorded attempts at a missed figure.

@@ -73,3 +73,7 @@ The model stage adds the characterisation to every adc10 run, the six mismatch r
 | threshold ramp of the characterisation with the converter bench's tolerances (chgtol 1e-16, maxord 2), a largest step of period/25 and no MDACs on the decisions | the ramp copies of the characterisation ramp note | ramp 667 s to 136 s, thresholds within 0.1 mV |
 
 A tt run of the adc10 command (`signoff sim signoff/gavra.toml adc10 --corner tt`) took 25.3 min, of which the transistor converter took about 21 and the characterisation about 3.5. One model_mc sample took 3.6 min.
+
+The CI run of commit 5ced23f, with all three cuts, cost 325.3 core-minutes of simulation in 47.3 min on 8 cores: the six whole-converter runs 149 (adc10 77.7 with its characterisation and model, adc2p5 71.2), the FLASH3 fault's six model_mc runs 32.0, mdac_gain 27.8, the amp bench 25.1, model_mc 24.6, the comparator fault 24.3, range_switch 20.2 and comp_offset 17.2. With eight runs sharing the eight cores, a 2.5 MS/s run took 23.7 min against 21.6 min with fewer neighbours.
+
+The pass stays over the 240 core-minutes that fit the 30-minute aim. The whole-converter runs, which the specification asks for at three corners and both rates, take 149 of them on their own, and each is bound by the PSP evaluations of about 1,300 transistors at every accepted step (about 6,800 steps at 10 MS/s). The plan's own estimate of a pass was 350 core-minutes. What remains to cut is in the block benches and the faults (about 150 core-minutes together), each of which has a row to hold, so the budget stands in `signoff/pending` with this figure.
