@@ -77,3 +77,5 @@ A tt run of the adc10 command (`signoff sim signoff/gavra.toml adc10 --corner tt
 The CI run of commit 5ced23f, with all three cuts, cost 325.3 core-minutes of simulation in 47.3 min on 8 cores: the six whole-converter runs 149 (adc10 77.7 with its characterisation and model, adc2p5 71.2), the FLASH3 fault's six model_mc runs 32.0, mdac_gain 27.8, the amp bench 25.1, model_mc 24.6, the comparator fault 24.3, range_switch 20.2 and comp_offset 17.2. With eight runs sharing the eight cores, a 2.5 MS/s run took 23.7 min against 21.6 min with fewer neighbours.
 
 The pass stays over the 240 core-minutes that fit the 30-minute aim. The whole-converter runs, which the specification asks for at three corners and both rates, take 149 of them on their own, and each is bound by the PSP evaluations of about 1,300 transistors at every accepted step (about 6,800 steps at 10 MS/s). The plan's own estimate of a pass was 350 core-minutes. What remains to cut is in the block benches and the faults (about 150 core-minutes together), each of which has a row to hold, so the budget stands in `signoff/pending` with this figure.
+
+A fourth trial set maxord = 2 in the converter bench, which had shortened the threshold ramp. A tt run at 2.5 MS/s (`signoff sim signoff/gavra.toml adc2p5 --corner tt` on a copy) accepted exactly as many time points (26,407) as the CI run and gave the same codes, because gear's order was already 2 there, so the bench was left unchanged.
