@@ -187,7 +187,7 @@ One whole-converter run takes one core. In the CI run of commit 5ced23f, `.ci/ru
 | amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.7 |
 | **Total** | 160 | **325.3** |
 
-The times are wall-clock minutes of each run with eight runs sharing the eight cores. The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores, and that budget stands in `signoff/pending`. The six whole-converter runs take 149 core-minutes on their own. Three cuts were measured before this run (a 16 ns step limit at 2.5 MS/s with the same 128 codes, shorter clocked runs in the amp and comp_offset benches, and a threshold ramp about five times faster with the same thresholds), and they are recorded with the earlier ones in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores. The later CI run of commit be0eeee, after changes to documents and the datasheet generator only, printed the same figures in every row and took 44.1 min and 301.1 core-minutes (adc10 70.0, adc2p5 63.6), so the sum moves by several percent with the load of the machine. The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores, and that budget stands in `signoff/pending`. The six whole-converter runs take 149 core-minutes on their own. Three cuts were measured before this run (a 16 ns step limit at 2.5 MS/s with the same 128 codes, shorter clocked runs in the amp and comp_offset benches, and a threshold ramp about five times faster with the same thresholds), and they are recorded with the earlier ones in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 
