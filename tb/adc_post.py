@@ -74,23 +74,34 @@ def plot(result, codes, stimulus, path):
     plt.close(figure)
 
 
+def measure(codes, stimulus):
+    """Spectrum of the codes against the stimulus' own amplitude and phase."""
+    first = stimulus["first_sample_s"]
+    expected_phase = np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0
+    return spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]),
+                            -0.5, spectrum.wrap_degrees(expected_phase))
+
+
+def analyse_run(folder):
+    """Read a converter run folder, measure its spectrum, keep its codes and plot."""
+    stimulus = read_stimulus(os.path.join(folder, "stimulus.txt"))
+    codes = read_codes(os.path.join(folder, "code.txt"), stimulus)
+    print(f"measuring spectrum: {codes.size} samples, bin {int(stimulus['signal_bin'])}")
+    result = measure(codes, stimulus)
+    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
+    plot(result, codes, stimulus, os.path.join(folder, "spectrum.png"))
+    return stimulus, result
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print(f"reading the run in {folder}")
     try:
-        stimulus = read_stimulus(os.path.join(folder, "stimulus.txt"))
-        codes = read_codes(os.path.join(folder, "code.txt"), stimulus)
-        first = stimulus["first_sample_s"]
-        expected_phase = np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0
-        print(f"measuring spectrum: {codes.size} samples, bin {int(stimulus['signal_bin'])}")
-        result = spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]),
-                                  -0.5, spectrum.wrap_degrees(expected_phase))
+        stimulus, result = analyse_run(folder)
     except (OSError, ValueError, KeyError, spectrum.RecordError) as error:
         print(f"spectrum failed: {error}")
         return 1
 
-    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
-    plot(result, codes, stimulus, os.path.join(folder, "spectrum.png"))
     for name in ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg"):
         print(f"{name} = {result[name]:.3f}")
     return 0

@@ -68,20 +68,8 @@ def run_converter(deck, folder):
     if missing:
         raise RunError(f"the converter run printed no {', '.join(missing)}")
 
-    stimulus = adc_post.read_stimulus(folder / "stimulus.txt")
-    codes = adc_post.read_codes(folder / "code.txt", stimulus)
-    result = measure(codes, stimulus)
-    np.savetxt(folder / "codes.txt", codes, fmt="%d")
-    adc_post.plot(result, codes, stimulus, folder / "spectrum.png")
+    stimulus, result = adc_post.analyse_run(folder)
     return stimulus, result, figures
-
-
-def measure(codes, stimulus):
-    """Spectrum of 128 codes against the stimulus' own amplitude and phase."""
-    first = stimulus["first_sample_s"]
-    expected_phase = np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0
-    return spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]),
-                            -0.5, spectrum.wrap_degrees(expected_phase))
 
 
 def characterise(folder, extra=()):
@@ -147,7 +135,7 @@ def main(argv):
 
         print("running the model on the transistor run's stimulus")
         codes = run_model(params, here / "converter/stimulus.txt", here / "model_codes.txt")
-        model = measure(codes, stimulus)
+        model = adc_post.measure(codes, stimulus)
         print(f"model SNDR {model['sndr_db']:.3f} dB")
     except (RunError, OSError, ValueError, KeyError, spectrum.RecordError) as error:
         print(f"run failed: {error}")

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import adc_post  # noqa: E402
 import converter  # noqa: E402
 import linearity  # noqa: E402
 import spectrum  # noqa: E402
@@ -30,7 +31,7 @@ def main():
         print(f"model over {SPECTRUM_POINTS} points, bin {SPECTRUM_BIN}")
         stimulus = converter.write_stimulus(here / "stimulus_spectrum.txt", SPECTRUM_POINTS, SPECTRUM_BIN)
         codes = converter.run_model(params, here / "stimulus_spectrum.txt", here / "codes_spectrum.txt")
-        result = converter.measure(codes, stimulus)
+        result = adc_post.measure(codes, stimulus)
 
         # Drive the code-density record 0.3 dB over full scale, so that every inner edge is crossed.
         print(f"model over {DENSITY_POINTS} points for code density")
