@@ -5,10 +5,26 @@ import sys
 from collections import defaultdict
 
 
+def is_run(folder, files):
+    """A run folder holds a command file next to its log."""
+    return any(log + ".cmd" in files and log in files for log in ("run.log", "command.log"))
+
+
 def run_minutes(top):
-    """Minutes of each run folder under top, from its command file to its log."""
+    """Minutes of each run folder under top, from its command file to its log.
+
+    A run folder with further run folders below it is a sign-off run of a planted
+    fault, which only waits for the simulations below it; those are counted
+    themselves, so the wrapper is not counted a second time.
+    """
     found = []
-    for folder, _, files in os.walk(top):
+    walked = list(os.walk(top))
+    runs = {folder for folder, _, files in walked if is_run(folder, files)}
+    wrappers = {folder for folder in runs
+                if any(other != folder and other.startswith(folder + os.sep) for other in runs)}
+    for folder, _, files in walked:
+        if folder in wrappers:
+            continue
         for log in ("run.log", "command.log"):
             if log + ".cmd" in files and log in files:
                 start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
