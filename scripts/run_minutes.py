@@ -1,8 +1,19 @@
 # Simulation time of a sign-off run, from its run folders
 
 import os
+import subprocess
 import sys
 from collections import defaultdict
+
+
+def birth_time(path):
+    """Creation time of a file, or None where the file system keeps none."""
+    result = subprocess.run(["stat", "-c", "%W", path], capture_output=True, text=True)
+    try:
+        seconds = float(result.stdout.strip())
+    except ValueError:
+        return None
+    return seconds if result.returncode == 0 and seconds > 0 else None
 
 
 def is_run(folder, files):
@@ -11,7 +22,11 @@ def is_run(folder, files):
 
 
 def run_minutes(top):
-    """Minutes of each run folder under top, from its command file to its log.
+    """Minutes of each run folder under top, from its start to its log.
+
+    A run starts when its log is created. The command file is written when the
+    run is queued, which can be earlier when runs wait for a free core, so it
+    stands in only where the file system keeps no creation time.
 
     A run folder with further run folders below it is a sign-off run of a planted
     fault, which only waits for the simulations below it; those are counted
@@ -28,6 +43,9 @@ def run_minutes(top):
         for log in ("run.log", "command.log"):
             if log + ".cmd" in files and log in files:
                 start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
+                created = birth_time(os.path.join(folder, log))
+                if created is not None:
+                    start = max(start, created)
                 end = os.path.getmtime(os.path.join(folder, log))
                 if "post.log" in files:
                     end = max(end, os.path.getmtime(os.path.join(folder, "post.log")))

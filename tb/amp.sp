@@ -511,9 +511,11 @@ end
 
 * run the clocked transient: settling, a differential step, a common-mode step
 * With the default absolute tolerances and no rshunt, the lp = 1 runs at tt and
-* ff_hot stopped on a 2.5e-20 s step at an edge, on the 1 nF VCM node; reltol
-* stays 1e-4.
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* ff_hot stopped on a 2.5e-20 s step at an edge, on the 1 nF VCM node. reltol
+* 1e-3 in place of the kit header's 1e-4 takes a sixth off the run; at tt it moved
+* the common-mode figures by under 1 mV and the slew rate by 2% (converter
+* run-time note), and no row reads the transient.
+option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 tran 0.1n $&tend 0 $&tmax
 let t1 = tstep - tper
 let t2 = tstep

@@ -1,6 +1,9 @@
 Bias and amplifier currents after a range change
 .option rshunt=1e12
-.option klu
+* reltol 1e-3 and the amp bench's absolute tolerances in place of the kit header's:
+* the settling errors within 0.002% and the range ratios within 0.006% of reltol
+* 1e-4 at tt, in half the time (converter run-time note)
+.option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 .param vctl_nom=0.908
 
 * range changes, each on a cycle boundary of both clock rates

@@ -3,6 +3,7 @@
 import os
 import sys
 import tempfile
+import time
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
@@ -10,15 +11,20 @@ import run_minutes  # noqa: E402
 
 
 def make_run(folder, log, minutes):
-    """A run folder whose log was written the given minutes after its command file."""
+    """A run folder whose log was written the given minutes after its command file.
+
+    The times lie an hour ahead, after the files' creation, so that the command
+    file's time is the start.
+    """
+    base = time.time() + 3600.0
     os.makedirs(folder, exist_ok=True)
     cmd = os.path.join(folder, log + ".cmd")
     out = os.path.join(folder, log)
     for path in (cmd, out):
         with open(path, "w") as handle:
             handle.write("run\n")
-    os.utime(cmd, (1000.0, 1000.0))
-    os.utime(out, (1000.0 + 60.0 * minutes, 1000.0 + 60.0 * minutes))
+    os.utime(cmd, (base, base))
+    os.utime(out, (base + 60.0 * minutes, base + 60.0 * minutes))
 
 
 class RunMinutes(unittest.TestCase):
