@@ -5,8 +5,9 @@ Comparator offset at the outermost tap pairs
 * looser absolute tolerances, as in the amp bench
 * Without them one mismatch sample at ff_hot stopped on "timestep too small" at
 * vrefp, just after FLASH2's decision.
-* reltol 1e-3 in place of the kit header's 1e-4: the same offsets to the last
-* bisection step in three samples at tt, in half the time (converter run-time note)
+* reltol 1e-3 in place of the kit header's 1e-4: 89 of the 90 offsets of the 30
+* samples at tt on the same bisection step, one a step apart, in half the time
+* (converter run-time note)
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16
 
 .param vprev1=0.9 vd1=0.9 vprev2=0.9 vd2=0.9 vprev3=1.05 vd3=1.05

@@ -6,8 +6,9 @@ Comparator thresholds of the three flashes from one slow ramp
 * With chgtol 1e-13, or with the default maximum order, the run stopped on
 * "timestep too small" at node vrefp at the first decisions. With chgtol 1e-16
 * these settings gave the same thresholds within 0.05 mV as reltol 1e-4 at tt, in
-* a third of the time; chgtol 1e-15 gave the thresholds of 1e-16 within 0.02 mV
-* in two thirds of its time, and 1e-14 stopped at q1 (converter run-time note).
+* a third of the time; chgtol 1e-15 gave the thresholds of 1e-16 within 0.08 mV,
+* but for one FLASH2 threshold at ss_cold one ramp step away, in two thirds of
+* its time, and 1e-14 stopped at q1 (converter run-time note).
 .option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 maxord=2
 
 * ramp timing and windows

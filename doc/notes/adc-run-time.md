@@ -79,3 +79,23 @@ The CI run of commit 5ced23f, with all three cuts, cost 325.3 core-minutes of si
 The pass stays over the 240 core-minutes that fit the 30-minute aim. The whole-converter runs, which the specification asks for at three corners and both rates, take 149 of them on their own, and each is bound by the PSP evaluations of about 1,300 transistors at every accepted step (about 6,800 steps at 10 MS/s). The plan's own estimate of a pass was 350 core-minutes. What remains to cut is in the block benches and the faults (about 150 core-minutes together), each of which has a row to hold, so the budget stands in `signoff/pending` with this figure.
 
 A fourth trial set maxord = 2 in the converter bench, which had shortened the threshold ramp. A tt run at 2.5 MS/s (`signoff sim signoff/gavra.toml adc2p5 --corner tt` on a copy) accepted exactly as many time points (26,407) as the CI run and gave the same codes, because gear's order was already 2 there, so the bench was left unchanged.
+
+## Fourth cut: the block benches
+
+With the whole-converter runs bound as above, the fourth cut went into the block benches and the faults. Each change below was run by hand on copies of the CI run folders of commit be0eeee (ngspice in the copy, the kit's model libraries loaded as signoff loads them), then on every corner and sample of its bench with `signoff sim` in separate output folders:
+
+| Change | Checked by | Effect |
+|---|---|---|
+| `scripts/run_minutes.py` counted the sign-off run of each planted fault, which only waits for the runs below it, as a run of its own | the folders of the be0eeee run | 301.1 of that run was 281.2 counted once; the script now leaves a run folder out when further run folders lie below it |
+| comp_offset: reltol 1e-3 in place of the kit header's 1e-4 | all 30 samples at tt | 89 of the 90 offsets on the same bisection step as before; one FLASH1 offset (sample 9) moved by one step, 3.1 mV, so the sigmas read 9.770, 9.576 and 4.763 mV (before 9.770, 9.582 and 4.763 mV); about half the time a sample |
+| range_switch: reltol 1e-3 with abstol 1e-10, vntol 1e-5, chgtol 1e-13 | all three corners | worst settling error 0.2612% as before, settling errors within 0.002% and ratios within 0.006% at tt; 376 s to 170 s at tt |
+| mdac_gain: reltol 5e-4, and the output latches of FLASH2 and FLASH3 pulled to one side until 1 ns | all 20 samples at tt | 3 sigma bounds -0.379% and +0.231% (before -0.382% and +0.238%), no sample more than 0.014% from before |
+| amp bench: reltol 1e-3 for the clocked transient only | all six runs | the AC rows unchanged (94.687 dB, 72.896 deg, 76.515 deg); at tt the common-mode figures moved by under 1 mV and the slew rate by up to 2.3%; the six runs took 17.1 core-minutes side by side, against 23.6 in the be0eeee CI run with eight runs sharing the cores |
+| threshold ramp of the characterisation: chgtol 1e-15 in place of 1e-16 | the six model_mc samples, the FLASH3 fault's six samples, and the ramp alone at each corner without mismatch | model_mc's figures and the fault's six DNL values as before to every printed digit (one fault SNDR 0.002 dB apart); without mismatch every threshold within 0.08 mV except FLASH2's second at ss_cold, which moved by one ramp step (20 mV), the ramp's stated resolution for thresholds without mismatch; about 145 s to 95 s a ramp |
+
+Two trials failed and were not adopted:
+
+- mdac_gain with reltol 1e-3 stopped on "timestep too small" at vrefp in one sample of two, and with reltol 5e-4 or 3e-4 and no latch preset in sample 16 or 17 of 20, each about 3.4 ns into the run. The saved waveforms of sample 17 up to that instant showed the NOR latches behind the FLASH3 comparators resolving together from the metastable point where the operating point leaves them, the case that the amp bench already settles by pulling one side of each latch until 1 ns. The same preset made reltol 5e-4 pass all 20 samples.
+- The whole-converter bench with reltol 3e-3 or 5e-3, on 20-period copies of the tt deck: 5e-3 gave the same 11 codes in about three quarters of the time points, but 3e-3 stopped 3.1 ns in, and with the same latch presets as mdac_gain 2e-3 stopped at 2.2 ns while 3e-3 and 5e-3 ran. A setting whose start-up fails or passes by chance is not safe for the six runs that the rows rest on, so the bench keeps reltol 2e-3 without presets, which has finished in every CI run.
+
+Trials of the operating point, which the amp bench solves seven times and the characterisation's loop deck three times, each by about 900 iterations of dynamic gmin stepping (15 to 20 s): a gminfactor of 3, 30 or 100 took as many iterations, spice3 gmin stepping and source stepping failed, and gmin of 1e-10 or 1e-9 failed. They are left as they were.
