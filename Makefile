@@ -144,7 +144,7 @@ datasheet: venv
 # sign off the drawn amp and the converter, then sum the simulation time
 test: all unit
 	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	@status=0; \
 	signoff run signoff/amp.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

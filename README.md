@@ -20,7 +20,7 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-Every figure below comes from the CI run of commit 5ced23f (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
+Every figure below comes from the CI run of commit c173601 (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
@@ -32,12 +32,12 @@ Every figure below comes from the CI run of commit 5ced23f (`.ci/run` on a clean
 | amp_gain | at least 66 dB | 94.69 dB at ff_hot, lp = 0 | extracted amp | yes |
 | amp_pm | at least 55 deg | 72.90 deg at ff_hot, lp = 1 | extracted amp | yes |
 | amp_cm_pm | at least 45 deg | 76.52 deg at ss_cold, lp = 1 | extracted amp | yes |
-| mdac_gain_error | within ±0.6 % | -0.382 % to +0.238 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
+| mdac_gain_error | within ±0.6 % | -0.379 % to +0.231 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
 | comp_offset (FLASH2, bare comparator) | at most 15 mV | 9.77 mV (sigma of 30 samples, tt) | schematic | yes |
 | comp_offset_flash1 (project row) | at most 15 mV | 9.58 mV (sigma of 30 samples, tt) | schematic | yes |
 | comp_offset_preamp (project row, FLASH3) | at most 15 mV | 4.76 mV (sigma of 30 samples, tt) | schematic | yes |
 | range_switch | at most 1 % | 0.261 % at ss_cold | extracted amp | yes |
-| range_ratio (project row) | at most 5 % | 0.103 % at ff_hot | extracted amp | yes |
+| range_ratio (project row) | at most 5 % | 0.102 % at ff_hot | extracted amp | yes |
 | bias_startup | at most 10 us | 0.33 us at ss_cold | schematic | yes |
 | tail_ratio_match (project row) | within ±5 % | -0.22 % to +0.29 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
 | range_ratio_match (project row) | within ±5 % | -1.99 % to +3.56 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
@@ -53,13 +53,13 @@ Every figure below comes from the CI run of commit 5ced23f (`.ci/run` on a clean
 
 Every planted fault failed its row in that CI run: startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), flash3_preamp_min (model_dnl, up to 0.92 LSB, 5 of its 6 mismatch draws over 0.5 LSB, through the thresholds that the model takes from the slow ramp), logic_align (logic_bench, 9793 failures), and amp_layout_via (LVS of `signoff/amp.toml`).
 
-Every part of the specification is built, and every row is met. One item stands in `signoff/pending`: the simulation budget of a CI pass (below, under Run time). The datasheet (`doc/datasheet.md`) is generated from this CI run.
+Every part of the specification is built, every row is met, and `signoff/pending` holds no item. The datasheet (`doc/datasheet.md`) is generated from this CI run.
 
 ![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
 
 The spectrum above is the tt run at 10 MS/s of that CI run (extracted amp), 128 samples at bin 13.
 
-The output common mode of the extracted amp sits above VCM: 8.6 to 16.0 mV at lp = 0 and 3.4 to 7.4 mV at lp = 1 in the amp bench's operating point, and 7.0 to 16.6 mV at the first sample of the converter runs. It is a settled offset, not a settling error, and it follows the second stage's current, which the first-stage loop sets through the 12 u / 3 u tail array (matching note under `doc/notes/`). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode 2 us after a range change still reads -69 to +13 mV from VCM. That reading is what the invalid conversions below count, and it is not explained further yet.
+The output common mode of the extracted amp sits above VCM: 8.6 to 16.0 mV at lp = 0 and 3.4 to 7.4 mV at lp = 1 in the amp bench's operating point, and 7.0 to 16.6 mV at the first sample of the converter runs. It is a settled offset, not a settling error, and it follows the second stage's current, which the first-stage loop sets through the 12 u / 3 u tail array (matching note under `doc/notes/`). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode 2 us after a range change still reads -71 to +13 mV from VCM. That reading is what the invalid conversions below count, and it is not explained further yet.
 
 ### Model
 
@@ -67,7 +67,7 @@ The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) hol
 
 ### Correction logic
 
-`gavra_correct` goes through the kit's stock OpenROAD flow on sg13g2_stdcell by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % early and late derates. All figures are from the flow bench of the CI run of commit 5ced23f.
+`gavra_correct` goes through the kit's stock OpenROAD flow on sg13g2_stdcell by `flow/run.sh`, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % early and late derates. All figures are from the flow bench of the CI run of commit c173601.
 
 | Figure | Value |
 |---|---|
@@ -82,7 +82,7 @@ The power comes from the flow's final report with every thermometer bit toggling
 
 ### Range change
 
-You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.27 % in 2 us, and the amplifier's own currents are within 1 % from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1 % of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit 5ced23f). Discard them.
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.27 % in 2 us, and the amplifier's own currents are within 1 % from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1 % of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit c173601). Discard them.
 
 ## Sign-off
 
@@ -134,7 +134,7 @@ The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Area | 21386 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit 5ced23f |
+| Area | 21386 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit c173601 |
 | DRC, LVS | no violation, match | same run |
 | Open-loop gain, MDAC1 load, lp = 0 | 94.77 dB at ff_hot (101.8 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
 
@@ -167,27 +167,27 @@ The others:
 
 ### Run time
 
-One whole-converter run takes one core. In the CI run of commit 5ced23f, `.ci/run` took 47.3 min on 8 cores, and its simulations took 325.3 core-minutes, the sum of the times of every run folder (`make test` prints it at the end, from `scripts/run_minutes.py`):
+One whole-converter run takes one core. In the CI run of commit c173601, `.ci/run` took 34.6 min on 8 cores, and its simulations took 219.5 core-minutes, within the 240 that fit 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Counted the older way, from each run's command file and with the faults' own runs included, the same run took 231.9.
 
 | Part | Runs | Core-minutes |
 |---|---|---|
-| adc10 (3 corners: converter, characterisation, model) | 3 | 77.7 |
-| adc2p5 (3 corners) | 3 | 71.2 |
-| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 7 | 32.0 |
-| mdac_gain (20 samples, tt) | 20 | 27.8 |
-| amp (3 corners, both ranges) | 6 | 25.1 |
-| model_mc (3 samples at ss_cold and ff_hot) | 6 | 24.6 |
-| comparator_min_pair fault (comp_offset, 30 samples) | 31 | 24.3 |
-| range_switch (3 corners) | 3 | 20.2 |
-| comp_offset (30 samples, tt) | 30 | 17.2 |
+| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 |
+| adc2p5 (3 corners) | 3 | 61.6 |
+| mdac_gain (20 samples, tt) | 20 | 17.5 |
+| amp (3 corners, both ranges) | 6 | 17.2 |
+| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 |
+| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 |
+| comp_offset (30 samples, tt) | 30 | 8.4 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 |
+| range_switch (3 corners) | 3 | 6.0 |
 | ratio_match (30 samples, tt) | 30 | 1.6 |
 | flow (OpenROAD stock flow) | 1 | 1.4 |
-| startup and its startup_open fault | 13 | 1.5 |
-| logic and its logic_align fault | 3 | 0.0 |
-| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.7 |
-| **Total** | 160 | **325.3** |
+| startup and its startup_open fault | 12 | 1.2 |
+| logic and its logic_align fault | 2 | 0.0 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 |
+| **Total** | 156 | **219.5** |
 
-The times are wall-clock minutes of each run with eight runs sharing the eight cores. The later CI run of commit be0eeee, after changes to documents and the datasheet generator only, printed the same figures in every row and took 44.1 min and 301.1 core-minutes (adc10 70.0, adc2p5 63.6), so the sum moves by several percent with the load of the machine. The pass is over the 240 core-minutes that fit the 30-minute aim on 8 cores, and that budget stands in `signoff/pending`. The six whole-converter runs take 149 core-minutes on their own. Three cuts were measured before this run (a 16 ns step limit at 2.5 MS/s with the same 128 codes, shorter clocked runs in the amp and comp_offset benches, and a threshold ramp about five times faster with the same thresholds), and they are recorded with the earlier ones in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores, and the sum moves by several percent with the load of the machine: the CI runs of commits 5ced23f and be0eeee, with the benches as they were before this cut, took 325.3 and 301.1 core-minutes by the older count. The six whole-converter runs take 127 core-minutes on their own and are left as they were: looser step control in their bench stopped or ran by chance at start-up in trials. The cut went into the block benches: looser step control in the transients of comp_offset, range_switch, mdac_gain (with its flash latches started on one side, as in the amp bench) and the amp bench's clocked run, and in the characterisation's threshold ramp. Every row holds; mdac_gain_error moved from -0.382 % / +0.238 % to -0.379 % / +0.231 %, one FLASH1 offset of 90 moved by one bisection step, and the converter's 768 codes are the same as before. The cuts and the trials that failed are recorded in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 

@@ -99,3 +99,5 @@ Two trials failed and were not adopted:
 - The whole-converter bench with reltol 3e-3 or 5e-3, on 20-period copies of the tt deck: 5e-3 gave the same 11 codes in about three quarters of the time points, but 3e-3 stopped 3.1 ns in, and with the same latch presets as mdac_gain 2e-3 stopped at 2.2 ns while 3e-3 and 5e-3 ran. A setting whose start-up fails or passes by chance is not safe for the six runs that the rows rest on, so the bench keeps reltol 2e-3 without presets, which has finished in every CI run.
 
 Trials of the operating point, which the amp bench solves seven times and the characterisation's loop deck three times, each by about 900 iterations of dynamic gmin stepping (15 to 20 s): a gminfactor of 3, 30 or 100 took as many iterations, spice3 gmin stepping and source stepping failed, and gmin of 1e-10 or 1e-9 failed. They are left as they were.
+
+The CI run of commit c173601, with all of the fourth cut, took 34.6 min on 8 cores and 219.5 core-minutes of simulation by the corrected count (231.9 by the older one), within the 240. Both sign-off runs passed (23 of 23 rows, 4 of 4 faults). Its 768 converter codes are those of the CI runs of commits 5ced23f and be0eeee, and its figures differ from theirs only in the rows named above: mdac_gain_error -0.379% / +0.231%, comp_offset_flash1 9.576 mV, and range_switch and range_ratio in their fourth digits. The whole-converter runs took 126.6 of the 219.5, and the budget left is about 20 core-minutes, less than the spread of 24 core-minutes seen between two CI runs of unchanged benches.
