@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tb"))
 import spectrum  # noqa: E402
 import adc_post  # noqa: E402
+import ngspice_run  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error")
 DECK_FIGURES = ("power_mw", "vocm_error_mv", "vocm_flash3_error_mv")
 
 
@@ -38,17 +38,11 @@ def inline(text):
 
 
 def ngspice(folder, deck_text):
-    """Run one deck in its folder and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    log = folder / "run.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line.strip() for line in text.splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or failed:
-        raise RunError(f"ngspice failed in {folder} (exit {done.returncode}): {failed[:2]}")
-    return text
+    """Run one deck in its folder as run.sp and return its log."""
+    try:
+        return ngspice_run.run(folder, "run", deck_text)
+    except ngspice_run.NgspiceError as error:
+        raise RunError(str(error)) from None
 
 
 def run_converter(deck, folder):
@@ -83,8 +77,11 @@ def characterise(folder, extra=()):
     (folder / "characterise.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"characterisation failed, see {folder}/characterise.log")
-    at_edge = sum("taken at the window's edge" in line for line in done.stdout.splitlines())
-    return folder / "params.txt", at_edge
+    counts = [FIGURE.match(line) for line in done.stdout.splitlines()]
+    counts = [int(match[2]) for match in counts if match and match[1] == "thresholds_at_edge"]
+    if len(counts) != 1:
+        raise RunError(f"the characterisation printed {len(counts)} thresholds_at_edge lines, see {folder}/characterise.log")
+    return folder / "params.txt", counts[0]
 
 
 def run_model(params, stimulus_path, codes_path, *overrides):

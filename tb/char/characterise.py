@@ -2,7 +2,6 @@
 # Block characterisation for the model
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,6 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "tb"))
+import ngspice_run  # noqa: E402
 
 # clock timing of tb/sources.spice at 10 MS/s
 PERIOD = 100e-9
@@ -69,21 +70,13 @@ def run_deck(name, folder, env):
     source = (DECKS / f"{name}.sp").read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
     deck = [source[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text("\n".join(deck) + "\n")
-    log_path = folder / f"{name}.log"
     print(f"running {name} at {env['SIGNOFF_CORNER']}", flush=True)
     start = time.time()
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.time() - start
-    text = log_path.read_text(errors="replace")
-    print(f"{name} took {seconds:.1f} s", flush=True)
-    if result.returncode != 0:
-        fail(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    for marker in ("Timestep too small", "simulation(s) aborted", "Error:"):
-        if marker in text:
-            fail(f"{name}: '{marker}' in {log_path}")
+    try:
+        text = ngspice_run.run(folder, name, "\n".join(deck) + "\n")
+    except ngspice_run.NgspiceError as error:
+        fail(f"{name}: {error}")
+    print(f"{name} took {time.time() - start:.1f} s", flush=True)
     return text
 
 
@@ -172,14 +165,14 @@ def thresholds(folder, vdd):
                 value = ideal + window if len(high) == 0 else ideal - window
                 print(f"note: {name} did not change its decision within {window*1000:.0f} mV of "
                       f"{ideal:.4f} V, taken at the window's edge {value:.4f} V", flush=True)
-                params[name] = ("threshold", value, ideal, window)
+                params[name] = ("threshold", value, ideal, window, True)
                 continue
             last_low, first_high = low[-1], high[0]
             value = float((inputs[last_low] + inputs[first_high]) / 2)
             if first_high < last_low:
                 print(f"note: {name} changed its decision more than once, "
                       f"from {inputs[first_high]:.4f} V to {inputs[last_low]:.4f} V", flush=True)
-            params[name] = ("threshold", value, ideal, window)
+            params[name] = ("threshold", value, ideal, window, False)
     return params
 
 
@@ -243,6 +236,8 @@ def main():
         print(f"param {name} {value:.6e} {unit_of(name)} corner {corner} from {sources[name]}", flush=True)
     (folder / "params.txt").write_text("\n".join(lines) + "\n")
     print(f"wrote {folder / 'params.txt'}: {len(params)} parameters in {time.time() - start:.1f} s", flush=True)
+    at_edge = sum(1 for entry in params.values() if entry[0] == "threshold" and entry[4])
+    print(f"thresholds_at_edge = {at_edge}", flush=True)
 
 
 if __name__ == "__main__":
