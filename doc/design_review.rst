@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work started, by r
      - One CI pass cost 226 core-minutes of simulation, too close to the 240 that fit 30 minutes on 8 cores once the drawn amp, the second comparator kind and the new range switch are added.
      - minor
      - Looser step control in the whole-converter bench, with the codes of a typical run at each rate compared before and after; then looser step control in the block benches and the threshold ramp, each checked on every corner and sample of its bench.
-     - the core-minutes that ``make test`` prints from the run folders, in the README: with the model stage the pass cost 325 core-minutes (commit 5ced23f), and after the fourth cut 219.5 (CI run of commit c173601), with the same 768 converter codes (converter run-time note)
+     - the core-minutes that ``make test`` prints from the run folders, in the README: with the model stage the pass cost 325 core-minutes (commit 5ced23f), and after the fourth cut 219.5 and 246.1 in two CI runs of the same benches (commits c173601 and b20df34), with the same 768 converter codes; the budget stands in ``signoff/pending`` (converter run-time note)
    * - 29
      - The 85/15 tail split and the quarter-current range are ratios of mirror units, and their mismatch had never been simulated.
      - minor

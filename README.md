@@ -53,7 +53,7 @@ Every figure below comes from the CI run of commit c173601 (`.ci/run` on a clean
 
 Every planted fault failed its row in that CI run: startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), flash3_preamp_min (model_dnl, up to 0.92 LSB, 5 of its 6 mismatch draws over 0.5 LSB, through the thresholds that the model takes from the slow ramp), logic_align (logic_bench, 9793 failures), and amp_layout_via (LVS of `signoff/amp.toml`).
 
-Every part of the specification is built, every row is met, and `signoff/pending` holds no item. The datasheet (`doc/datasheet.md`) is generated from this CI run.
+Every part of the specification is built, and every row is met. One item stands in `signoff/pending`: the simulation budget of a CI pass, met in one CI run and missed in the next (below, under Run time). The datasheet (`doc/datasheet.md`) is generated from this CI run.
 
 ![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
 
@@ -167,27 +167,30 @@ The others:
 
 ### Run time
 
-One whole-converter run takes one core. In the CI run of commit c173601, `.ci/run` took 34.6 min on 8 cores, and its simulations took 219.5 core-minutes, within the 240 that fit 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Counted the older way, from each run's command file and with the faults' own runs included, the same run took 231.9.
+One whole-converter run takes one core. The budget of a CI pass is 240 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Two CI runs with the same benches gave:
 
-| Part | Runs | Core-minutes |
-|---|---|---|
-| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 |
-| adc2p5 (3 corners) | 3 | 61.6 |
-| mdac_gain (20 samples, tt) | 20 | 17.5 |
-| amp (3 corners, both ranges) | 6 | 17.2 |
-| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 |
-| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 |
-| comp_offset (30 samples, tt) | 30 | 8.4 |
-| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 |
-| range_switch (3 corners) | 3 | 6.0 |
-| ratio_match (30 samples, tt) | 30 | 1.6 |
-| flow (OpenROAD stock flow) | 1 | 1.4 |
-| startup and its startup_open fault | 12 | 1.2 |
-| logic and its logic_align fault | 2 | 0.0 |
-| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 |
-| **Total** | 156 | **219.5** |
+| Part | Runs | c173601 | b20df34 |
+|---|---|---|---|
+| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 | 72.0 |
+| adc2p5 (3 corners) | 3 | 61.6 | 67.6 |
+| mdac_gain (20 samples, tt) | 20 | 17.5 | 18.4 |
+| amp (3 corners, both ranges) | 6 | 17.2 | 18.6 |
+| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 | 18.1 |
+| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 | 17.8 |
+| comp_offset (30 samples, tt) | 30 | 8.4 | 10.8 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 | 9.0 |
+| range_switch (3 corners) | 3 | 6.0 | 8.4 |
+| ratio_match (30 samples, tt) | 30 | 1.6 | 1.8 |
+| flow (OpenROAD stock flow) | 1 | 1.4 | 1.5 |
+| startup and its startup_open fault | 12 | 1.2 | 1.3 |
+| logic and its logic_align fault | 2 | 0.0 | 0.0 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 | 0.9 |
+| **Total** | 156 | **219.5** | **246.1** |
+| `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min |
 
-The times are wall-clock minutes of each run with eight runs sharing the eight cores, and the sum moves by several percent with the load of the machine: the CI runs of commits 5ced23f and be0eeee, with the benches as they were before this cut, took 325.3 and 301.1 core-minutes by the older count. The six whole-converter runs take 127 core-minutes on their own and are left as they were: looser step control in their bench stopped or ran by chance at start-up in trials. The cut went into the block benches: looser step control in the transients of comp_offset, range_switch, mdac_gain (with its flash latches started on one side, as in the amp bench) and the amp bench's clocked run, and in the characterisation's threshold ramp. Every row holds; mdac_gain_error moved from -0.382 % / +0.238 % to -0.379 % / +0.231 %, one FLASH1 offset of 90 moved by one bisection step, and the converter's 768 codes are the same as before. The cuts and the trials that failed are recorded in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. The pass meets 240 in one run and misses it in the other, so the budget stands in `signoff/pending`. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9.
+
+The six whole-converter runs take 127 to 140 core-minutes on their own. Four cuts are recorded in the converter run-time note under `doc/notes/`; the last went into the block benches (looser step control in the transients of comp_offset, range_switch, mdac_gain, with its flash latches started on one side as in the amp bench, and the amp bench's clocked run, and in the characterisation's threshold ramp), and took the CI runs of 5ced23f and be0eeee from 325.3 and 301.1 core-minutes by the older count to the figures above. Every row holds; mdac_gain_error moved from -0.382 % / +0.238 % to -0.379 % / +0.231 %, one FLASH1 offset of 90 moved by one bisection step, and the converter's 768 codes are the same as before. A trial that replays the correction logic on the recorded decisions in place of the co-simulation cut the time points of a 20-period converter run by 41 % with the same codes, but all six whole runs then stopped on a time step too small at vrefp (note). `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 

@@ -101,3 +101,18 @@ Two trials failed and were not adopted:
 Trials of the operating point, which the amp bench solves seven times and the characterisation's loop deck three times, each by about 900 iterations of dynamic gmin stepping (15 to 20 s): a gminfactor of 3, 30 or 100 took as many iterations, spice3 gmin stepping and source stepping failed, and gmin of 1e-10 or 1e-9 failed. They are left as they were.
 
 The CI run of commit c173601, with all of the fourth cut, took 34.6 min on 8 cores and 219.5 core-minutes of simulation by the corrected count (231.9 by the older one), within the 240. Both sign-off runs passed (23 of 23 rows, 4 of 4 faults). Its 768 converter codes are those of the CI runs of commits 5ced23f and be0eeee, and its figures differ from theirs only in the rows named above: mdac_gain_error -0.379% / +0.231%, comp_offset_flash1 9.576 mV, and range_switch and range_ratio in their fourth digits. The whole-converter runs took 126.6 of the 219.5, and the budget left is about 20 core-minutes, less than the spread of 24 core-minutes seen between two CI runs of unchanged benches.
+
+The next CI run, of commit b20df34, which changed only the Python runner of the command benches, tests and documents, gave the same codes and figures in 39.2 min and 246.1 core-minutes: every part took longer, the whole-converter runs about 10 % (adc10 72.0, adc2p5 67.6) and range_switch 40 %. The machine's load moves the sum by more than the 20 core-minutes of margin, so the budget stays in `signoff/pending`.
+
+## Fifth trial: the correction logic replayed
+
+Copies of the tt 10 MS/s deck cut at 20 periods, run side by side by hand, showed where the whole-converter run's time points go:
+
+| Deck | Time points | Time |
+|---|---|---|
+| as in CI (31 analog-to-digital bridges, d_cosim, 8 digital-to-analog bridges) | 3,564 | 185 s |
+| without the output bridges and the code source | 3,526 | 200 s |
+| with the input bridges only, no d_cosim | 3,526 | 201 s |
+| without any bridge or d_cosim | 2,096 | 120 s |
+
+The input bridges cost about two time points in five: each crossing of 0.55 V by one of the logic's 31 inputs posts a digital event 10 ps later, and the analog step is cut to meet it. The logic drives nothing in the analog core, so a trial (branch `replay`, not merged) recorded the 31 inputs and replayed them on `rtl/gavra_correct.sv` in Icarus afterwards, with the bridges' threshold and delays. On the 20-period deck it gave the same 11 codes as the co-simulation in 2,096 time points. All six whole runs of the trial, by `signoff sim signoff/gavra.toml adc10 adc2p5`, then stopped on "timestep too small" at vrefp: three in the first 2.6 ns (both rates at ff_hot, 10 MS/s at ss_cold), as the start-up trials above did, and three later, at 2.0 us (2.5 MS/s, ss_cold and tt) and 3.2 us (10 MS/s, tt). The bridges' events had kept the step small at those instants. A start that does not depend on them is the next step for the budget; it was not reached in this session.
