@@ -31,6 +31,8 @@ DENSITY_BIN = 4099
 DENSITY_DBFS = 0.3
 SWEEP_POINTS = 4096
 SWEEP_BINS = (13, 209, 417, 825, 1229, 1637, 2041)
+# half of the model's delay window: a slip of two samples shows as 0.69 ns at bin 2041
+MODEL_WINDOW_S = 0.25e-9
 SWEEP_DBFS = (-40, -35, -30, -25, -20, -15, -10, -6, -3, -1, -0.5, 0)
 NOISE_NAMES = ("noise_out_uv", "noise_amplify_in_uv", "noise_sample_in_uv", "noise_in_uv", "noise_in_lsb")
 EXTRACTED = "extracted amp, other blocks schematic"
@@ -273,22 +275,22 @@ def key_figures(build, repository):
     return verdict, lines
 
 
-def sfdr_rows(build):
+def dynamic_rows(build):
+    """SFDR and sampling delay of the transistor runs, which have no row of their own."""
     spec = build / "signoff" / "gavra" / "spec"
+    earliest, latest = (value * 1e9 for value in adc_post.DELAY_WINDOW_S)
+    window = f"{earliest:g} to {latest:g} ns (spectrum check)"
     lines = []
-    for bench, label in (("adc10", "SFDR, 10 MS/s, 1.016 MHz"), ("adc2p5", "SFDR, 2.5 MS/s, 0.996 MHz")):
-        entries = [(corner, log_values(bench_log(spec, bench, corner, "sfdr_db"), "sfdr_db")[0]) for corner in CORNERS]
-        picked = spread(entries, low=0)
-        lines.append(f"| {label} | {picked['min']:.4g} | {picked['typ']:.4g} | {picked['max']:.4g} | none | {EXTRACTED} | |")
+    for name, what, limit, low in (("sfdr_db", "SFDR", "none", 0), ("aperture_delay_ns", "Aperture delay", window, None)):
+        for bench, rate in (("adc10", "10 MS/s, 1.016 MHz"), ("adc2p5", "2.5 MS/s, 0.996 MHz")):
+            entries = [(corner, log_values(bench_log(spec, bench, corner, name), name)[0]) for corner in CORNERS]
+            picked = spread(entries, low=low)
+            lines.append(f"| {what}, {rate} | {picked['min']:.4g} | {picked['typ']:.4g} | {picked['max']:.4g} "
+                         f"| {limit} | {EXTRACTED} | |")
     return lines
 
 
 # spectra of the transistor runs
-
-def expected_phase(stimulus):
-    first = stimulus["first_sample_s"]
-    return spectrum.wrap_degrees(np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0)
-
 
 def plot_spectrum(result, fs_hz, samples, title, path):
     import matplotlib
@@ -321,7 +323,7 @@ def transistor_spectra(build, out, run):
             stimulus = adc_post.read_stimulus(folder / "stimulus.txt")
             codes = spectrum.read_codes(folder / "codes.txt")
             samples = int(stimulus["samples"])
-            result = spectrum.analyse(codes, int(stimulus["signal_bin"]), samples, -0.5, expected_phase(stimulus))
+            result = adc_post.measure(codes, stimulus)
         except spectrum.RecordError as error:
             raise InputError(f"{folder}: {error}") from None
         title = (f"{samples} samples at {stimulus['fs_hz'] / 1e6:g} MS/s, tt, extracted amp, {run}\n"
@@ -460,11 +462,16 @@ def model_sweeps(build, model, out, work, run):
 
 
 def analyse_model(codes, stimulus, dbfs):
-    # Allow the phase 5 degrees: at -40 dBFS the sine spans three codes and its
-    # fundamental moves, while a swapped sign or a one-sample shift still moves it further.
+    # The model samples at the nominal instant. Below -0.5 dBFS the window opens by
+    # 5 degrees of the input, because a -40 dBFS sine spans three codes and its
+    # fundamental moves.
+    half_width = MODEL_WINDOW_S
+    if dbfs < -0.5:
+        half_width += 5.0 / (360.0 * stimulus["fin_hz"])
     try:
         return spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]), dbfs,
-                                expected_phase(stimulus), tolerance_db=1.5, tolerance_deg=5.0)
+                                adc_post.expected_phase(stimulus), stimulus["fs_hz"], (-half_width, half_width),
+                                tolerance_db=1.5)
     except spectrum.RecordError as error:
         raise InputError(f"model record at bin {stimulus['signal_bin']}, {dbfs:g} dBFS: {error}") from None
 
@@ -560,7 +567,7 @@ TIMING = """| Event | Edge |
 | dout changes | after the rising edge of q1, 3 cycles after the sample |"""
 
 
-def compose(run, verdict, key_lines, sfdr_lines, spectra, density_rows, worst_name, worst_sndr,
+def compose(run, verdict, key_lines, dynamic_lines, spectra, density_rows, worst_name, worst_sndr,
             frequency, amplitude, power, noise, range_rows, overrange):
     result10, stimulus10 = spectra["adc10"]
     result2p5, stimulus2p5 = spectra["adc2p5"]
@@ -578,9 +585,9 @@ Min and max are taken over the corners tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 
 
 | Figure | Min | Typical | Max | Limit | Source | Met |
 |---|---|---|---|---|---|---|
-""" + "\n".join(key_lines + sfdr_lines) + f"""
+""" + "\n".join(key_lines + dynamic_lines) + f"""
 
-The SFDR rows have no limit on transistors. The specification's 60 dB SFDR is a stretch row on the model over 4096 points.
+The SFDR rows have no limit on transistors. The specification's 60 dB SFDR is a stretch row on the model over 4096 points. The aperture delay is the sampling instant against the middle of the falling edge of q1e, read from the phase of the fundamental, and a negative delay means that the input is sampled early. The spectrum check refuses a run whose delay falls outside its window, which is narrow enough that a code one to four samples late can never pass at the bins in use.
 
 ## Pins
 
@@ -706,7 +713,7 @@ def generate(build, out, model, noise_record):
     errors, parts = [], {}
     steps = (
         ("key", lambda: key_figures(build, repository)),
-        ("sfdr", lambda: sfdr_rows(build)),
+        ("dynamic", lambda: dynamic_rows(build)),
         ("spectra", lambda: transistor_spectra(build, figures, run)),
         ("density", lambda: model_linearity(build, model, figures, work, run)),
         ("sweeps", lambda: model_sweeps(build, model, figures, work, run)),
@@ -729,7 +736,7 @@ def generate(build, out, model, noise_record):
     density_rows, worst_name, worst_sndr = parts["density"]
     frequency, amplitude = parts["sweeps"]
     noise = parts["noise"]
-    text = compose(run, verdict, key_lines, parts["sfdr"], parts["spectra"], density_rows, worst_name, worst_sndr,
+    text = compose(run, verdict, key_lines, parts["dynamic"], parts["spectra"], density_rows, worst_name, worst_sndr,
                    frequency, amplitude, parts["power"], noise, parts["range"], overrange_text())
     (out / "datasheet.md").write_text(text)
     print(f"wrote {out / 'datasheet.md'} and its plots in {figures}")

@@ -9,6 +9,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import spectrum  # noqa: E402
 
 
+# sampling delay window of the transistor converter
+# The sampling network opens 1.1 to 1.5 ns before the nominal instant at the
+# three corners. The window is 6 ns wide, under the 9.8 ns at which a slip of
+# two samples shows at bin 61 of 128 at 10 MS/s, the nearest of the bins in use.
+DELAY_WINDOW_S = (-4e-9, 2e-9)
+
+FIGURES = ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg", "aperture_delay_ns")
 STIMULUS_NAMES = ("fs_hz", "cycle_start_s", "fin_hz", "first_sample_s", "period_s",
                   "latency", "samples", "signal_bin", "phase_deg")
 
@@ -74,12 +81,16 @@ def plot(result, codes, stimulus, path):
     plt.close(figure)
 
 
+def expected_phase(stimulus):
+    """Phase of the input, as a cosine, at the nominal instant of the first sample."""
+    first = stimulus["first_sample_s"]
+    return spectrum.wrap_degrees(np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0)
+
+
 def measure(codes, stimulus):
     """Spectrum of the codes against the stimulus' own amplitude and phase."""
-    first = stimulus["first_sample_s"]
-    expected_phase = np.degrees(2 * np.pi * stimulus["fin_hz"] * first) + stimulus["phase_deg"] - 90.0
     return spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]),
-                            -0.5, spectrum.wrap_degrees(expected_phase))
+                            -0.5, expected_phase(stimulus), stimulus["fs_hz"], DELAY_WINDOW_S)
 
 
 def analyse_run(folder):
@@ -102,7 +113,7 @@ def main():
         print(f"spectrum failed: {error}")
         return 1
 
-    for name in ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg"):
+    for name in FIGURES:
         print(f"{name} = {result[name]:.3f}")
     return 0
 

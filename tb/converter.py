@@ -138,7 +138,7 @@ def main(argv):
         print(f"run failed: {error}")
         return 1
 
-    for name in ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg"):
+    for name in adc_post.FIGURES:
         print(f"{name} = {result[name]:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -61,6 +61,7 @@ class Complete(CaseTree):
         self.assertIn("tt_sample_2, 47.60 dB", text)
         self.assertIn("| 10 MS/s | 1.016 MHz, bin 13 | 49.53 dB", text)
         self.assertIn("| ff_hot | 0.150 | -55.0 | 9 |", text)
+        self.assertIn("| Aperture delay, 10 MS/s, 1.016 MHz | -1.51 | -1.23 | -1.08 | -4 to 2 ns", text)
         self.assertIn("| Total, referred to the input | 146.5 uV rms, 0.0156 LSB |", text)
         for name in ("spectrum_10.png", "spectrum_2p5.png", "linearity.png", "sweeps.png"):
             self.assertGreater((out / "datasheet" / name).stat().st_size, 1000)
@@ -122,6 +123,14 @@ class MissingInput(CaseTree):
         log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "invalid" not in line))
         with self.assertRaisesRegex(datasheet.InputError, "invalid_conversions"):
             datasheet.range_switch(build / "signoff/gavra/spec")
+
+    def test_missing_aperture_delay(self):
+        print("2.5 MS/s log without aperture_delay_ns")
+        build, _, _ = self.copy()
+        log = build / "signoff/gavra/spec/adc2p5/ff_hot/post.log"
+        log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "aperture" not in line))
+        with self.assertRaisesRegex(datasheet.InputError, "aperture_delay_ns"):
+            datasheet.dynamic_rows(build)
 
     def test_garbled_noise_record(self):
         print("noise record with nan")

@@ -16,6 +16,9 @@ MODEL = os.path.join(ROOT, "build", "model", "gavra_model")
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 STIMULUS = os.path.join(CASES, "stimulus_10m.txt")
 
+# the model samples at the nominal instant
+MODEL_WINDOW_S = (-0.25e-9, 0.25e-9)
+
 
 def read_stimulus(path):
     values = {}
@@ -65,7 +68,8 @@ class ModelRecord(unittest.TestCase):
 
     def sndr(self, codes, tolerance_db=1.0):
         return spectrum.analyse(codes, int(self.stimulus["signal_bin"]), int(self.stimulus["samples"]),
-                                -0.5, expected_phase_deg(self.stimulus), tolerance_db=tolerance_db)
+                                -0.5, expected_phase_deg(self.stimulus), self.stimulus["fs_hz"], MODEL_WINDOW_S,
+                                tolerance_db=tolerance_db)
 
     def test_ideal_parameters_give_ideal_sndr(self):
         result = self.sndr(self.ideal)
@@ -97,7 +101,9 @@ class ModelRecord(unittest.TestCase):
         status, output, codes = run_model("ideal.params", "+samples=4096", "+bin=1001")
         self.assertEqual(status, 0, output)
         self.assertEqual(codes.size, 4096)
-        result = spectrum.analyse(codes, 1001, 4096, -0.5, 0.0, tolerance_deg=180.0)
+        stimulus = dict(self.stimulus, samples=4096, signal_bin=1001, fin_hz=1001 * self.stimulus["fs_hz"] / 4096)
+        result = spectrum.analyse(codes, 1001, 4096, -0.5, expected_phase_deg(stimulus), stimulus["fs_hz"],
+                                  MODEL_WINDOW_S)
         print(f"4096 points at bin 1001: sndr_db = {result['sndr_db']:.3f}")
         self.assertGreater(result["sndr_db"], 49.0)
 

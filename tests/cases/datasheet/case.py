@@ -32,6 +32,7 @@ VALUES = {
 
 RANGE_LOG = {"tt": (0.08, -64.1, 8), "ss_cold": (0.05, -41.7, 8), "ff_hot": (0.15, -55.0, 9)}
 SFDR = {"adc10": {"tt": 58.8, "ss_cold": 57.0, "ff_hot": 59.5}, "adc2p5": {"tt": 60.1, "ss_cold": 58.2, "ff_hot": 61.0}}
+DELAY = {"adc10": {"tt": -1.23, "ss_cold": -1.51, "ff_hot": -1.08}, "adc2p5": {"tt": -1.25, "ss_cold": -1.49, "ff_hot": -1.1}}
 CURRENTS = {"adc10": (-1.41188e-3, -6.726764e-7, -3.771572e-4, 3.769315e-4, 1.570884e-7),
             "adc2p5": (-5.8e-4, -3.0e-7, -3.77e-4, 3.768e-4, 1.5e-7)}
 MISMATCH_SNDR = {"tt_sample_1": 48.9, "tt_sample_2": 47.6, "ss_cold_sample_1": 48.1}
@@ -95,12 +96,14 @@ def build(target):
     for corner in CORNERS:
         write_run(spec / "adc10" / corner / "converter", "adc10", stimulus_10, False)
         (spec / "adc10" / corner / "run.log").write_text(
-            f"sndr_db = 49.5\nsfdr_db = {SFDR['adc10'][corner]}\nmodel_sfdr_db = 70.0\n"
+            f"sndr_db = 49.5\nsfdr_db = {SFDR['adc10'][corner]}\naperture_delay_ns = {DELAY['adc10'][corner]}\n"
+            "model_sfdr_db = 70.0\n"
             + (spec / "adc10" / corner / "converter" / "run.log").read_text())
         (spec / "adc10" / corner / "char").mkdir()
         shutil.copy(MODEL_CASES / "ideal.params", spec / "adc10" / corner / "char" / "params.txt")
         write_run(spec / "adc2p5" / corner, "adc2p5", stimulus_2p5, True)
-        (spec / "adc2p5" / corner / "post.log").write_text(f"sndr_db = 49.8\nsfdr_db = {SFDR['adc2p5'][corner]}\n")
+        (spec / "adc2p5" / corner / "post.log").write_text(
+            f"sndr_db = 49.8\nsfdr_db = {SFDR['adc2p5'][corner]}\naperture_delay_ns = {DELAY['adc2p5'][corner]}\n")
 
     # block benches
     for lp, (first, second) in ((0, (3.30, 3.14)), (1, (0.86, 0.80))):
