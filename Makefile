@@ -15,6 +15,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUT := build/layout/amp.gds
 MERGED := build/layout/amp_merged.spice
+SPLIT := build/layout/amp_split.spice
 MODEL := build/model/gavra_model
 LOGIC := build/logic/gavra_logic build/logic/gavra_reset.vvp
 MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
@@ -23,7 +24,7 @@ VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSE
 
 .PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings overrange noise datasheet clean
 
-all: netlist cosim model logic layout $(MERGED) venv
+all: netlist cosim model logic layout $(MERGED) $(SPLIT) venv
 
 netlist: $(NETLISTS)
 
@@ -92,6 +93,11 @@ $(MERGED): $(LAYOUT) build/netlist/amp.spice layout/merge_parallel.py signoff/am
 	@echo "extracting amp"
 	@signoff extract signoff/amp.toml amp > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@python3 layout/merge_parallel.py build/extracted/amp.spice $@
+
+# the same amp with its load gates on a node of their own, for the amp bench
+# The bench opens the first-stage common-mode loop between vgl and the load gates.
+$(SPLIT): $(MERGED) layout/split_load_gates.py layout/merge_parallel.py
+	@python3 layout/split_load_gates.py $(MERGED) $@
 
 # picture of the amp for the README
 layout-png: $(LAYOUT)

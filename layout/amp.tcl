@@ -234,7 +234,6 @@ set x [miller_cap outp zp $x]
 set x [miller_cap outn zn $x]
 set x [resistor zp o1p 3.5 $x]
 set x [resistor zn o1n 3.5 $x]
-set x [resistor cy vgl 1.4 $x]
 set row_ends [list $x]
 set base [channel 27.5]
 
@@ -291,8 +290,8 @@ set base [channel $top]
 # row 3: second-stage sinks, cascode bias stack, detector pairs
 set devices [abba {Mskp 2 1 6 outp cmfb vss} {Mskn 2 1 6 outn cmfb vss}]
 lappend devices {Mcnb1 10 0.5 4 vcn vcn vcn2} {Mcnb2 10 0.5 4 vcn2 vcn2 vcn3} {Mcnb3 10 0.5 4 vcn3 vcn3 vss}
-lappend devices {Mda1 1.5 0.45 1 cx o1p sa} {Mda2 1.5 0.45 1 cy iamp_stage2 sa}
-lappend devices {Mdb2 1.5 0.45 1 cy iamp_stage2 sb} {Mdb1 1.5 0.45 1 cx o1n sb}
+lappend devices {Mda1 1.5 0.45 1 cx o1p sa} {Mda2 1.5 0.45 1 vgl iamp_stage2 sa}
+lappend devices {Mdb2 1.5 0.45 1 vgl iamp_stage2 sb} {Mdb1 1.5 0.45 1 cx o1n sb}
 lassign [mos_row n $base $devices] top x1
 lappend row_ends $x1
 set base [channel $top]
@@ -325,7 +324,7 @@ foreach letter $letters {
 set dummy {dummy 1.6 0.5 1 vdda vdda vdda}
 set devices [concat [list $dummy] $load_units [list $dummy] {
     {Mdx 1.6 0.5 4 cx cx vdda}
-    {Mdy 1.6 0.5 4 cy cy vdda}
+    {Mdy 1.6 0.5 4 vgl vgl vdda}
     {Mcpb 1.6 1 1 vcp vcp vdda}
     {Mcps 1.6 1 1 vcn vcp vdda}
     {Mrep 6 0.45 1 iamp_stage2 iamp_stage2 vdda}

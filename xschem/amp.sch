@@ -284,7 +284,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l171 lab=o1p}
 C {lab_pin.sym} 20 1560 0 1 {name=l172 lab=vss}
 T {W/L = 1.5/0.45 u: crossover 21 MHz, below the differential one} -60 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 1560 0 0 {name=Mda2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 1530 0 1 {name=l173 lab=cy}
+C {lab_pin.sym} 360 1530 0 1 {name=l173 lab=vgl}
 C {lab_pin.sym} 360 1590 0 1 {name=l174 lab=sa}
 C {lab_pin.sym} 320 1560 0 0 {name=l175 lab=iamp_stage2}
 C {lab_pin.sym} 360 1560 0 1 {name=l176 lab=vss}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 660 1560 0 0 {name=l179 lab=o1n}
 C {lab_pin.sym} 700 1560 0 1 {name=l180 lab=vss}
 T {W/L = 1.5/0.45 u: crossover 21 MHz, below the differential one} 620 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1560 0 0 {name=Mdb2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 1530 0 1 {name=l181 lab=cy}
+C {lab_pin.sym} 1040 1530 0 1 {name=l181 lab=vgl}
 C {lab_pin.sym} 1040 1590 0 1 {name=l182 lab=sb}
 C {lab_pin.sym} 1000 1560 0 0 {name=l183 lab=iamp_stage2}
 C {lab_pin.sym} 1040 1560 0 1 {name=l184 lab=vss}
@@ -320,23 +320,17 @@ C {lab_pin.sym} 2020 1560 0 0 {name=l195 lab=cx}
 C {lab_pin.sym} 2060 1560 0 1 {name=l196 lab=vdda}
 T {4 load units} 1980 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 1560 0 0 {name=Mdy l=0.5u w=6.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2400 1590 0 1 {name=l197 lab=cy}
+C {lab_pin.sym} 2400 1590 0 1 {name=l197 lab=vgl}
 C {lab_pin.sym} 2400 1530 0 1 {name=l198 lab=vdda}
-C {lab_pin.sym} 2360 1560 0 0 {name=l199 lab=cy}
+C {lab_pin.sym} 2360 1560 0 0 {name=l199 lab=vgl}
 C {lab_pin.sym} 2400 1560 0 1 {name=l200 lab=vdda}
 T {4 load units: loads at 5 x 20 uA} 2320 1605 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2720 1560 0 0 {name=Rprobe w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2720 1530 0 1 {name=l201 lab=cy}
-C {lab_pin.sym} 2720 1590 0 1 {name=l202 lab=vgl}
-T {216 ohm: loop probe point} 2660 1605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3060 1560 0 0 {name=Mrep l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 1590 0 1 {name=l203 lab=iamp_stage2}
 C {lab_pin.sym} 3080 1530 0 1 {name=l204 lab=vdda}
 C {lab_pin.sym} 3040 1560 0 0 {name=l205 lab=iamp_stage2}
 C {lab_pin.sym} 3080 1560 0 1 {name=l206 lab=vdda}
 T {one finger of M2p} 3000 1605 0 0 0.15 0.15 {}
-T {A bench injects across Rprobe to read this loop. With the load gates} 2660 1650 0 0 0.2 0.2 {}
-T {it makes a pole above 1 GHz.} 2660 1675 0 0 0.2 0.2 {}
 T {second stage and compensation} 0 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=M2p l=0.45u w=216u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l207 lab=outp}
