@@ -107,7 +107,14 @@ setplot const
 destroy all
 let half = $half_text
 let span = 0.2
+
+* bisect in 7 steps, or in as many as offset_steps says
+* The crossings set offset_steps = 9 in their .spiceinit, which resolves each
+* threshold to 0.39 mV, where 7 steps give 1.56 mV.
 let steps = 7
+if $?offset_steps
+  let steps = $offset_steps
+end
 let vref_1 = $tap_text_1
 let vref_2 = $tap_text_2
 let vref_3 = $tap_text_3
@@ -116,6 +123,7 @@ foreach k 1 2 3
   let hi_$k = vref_$k + span
   let above_$k = 1
 end
+let resolution_mv = 1000*span/2^steps
 echo "searching +-$&span V in $&steps steps around each tap difference"
 
 * bisect all three comparators at once, one decision each per run
@@ -163,7 +171,8 @@ while step < steps
   echo "step $&step: FLASH1 $q_text_1 V, FLASH2 $q_text_2 V, FLASH3 $q_text_3 V"
 end
 
-* print the offsets, and none for a comparator whose trip point left the window
+* print the offsets with their resolution, half the last step, and none for a
+* comparator whose trip point left the window
 * The row takes one value a sample, so offset_mv carries the bare comparator of
 * FLASH2, and the FLASH1 and FLASH3 comparators are judged under their own names.
 foreach k 1 2 3
@@ -187,5 +196,6 @@ if inside_3 > 0
 else
   echo "FLASH3 comparator: no trip point within +-$&span V of the tap difference"
 end
+echo "offset_resolution_mv = $&resolution_mv"
 .endc
 .end
