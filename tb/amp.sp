@@ -3,21 +3,19 @@ Shared amplifier with bias, CMFB and both MDACs held in each amplify phase
 .include $ROOT/spice/flash4.spice
 .include $ROOT/build/layout/amp_split.spice
 
-* solve with KLU, twice as fast as the default solver at this size; 1 Tohm from
-* every node to ground, as in the whole-converter benches, for the switched nodes
-* that float while their switches are off
-* No DC method converges at tt without rshunt, nor with 10 or 100 Tohm. Against the
-* bench's 1 Gohm DC paths it raises vocm_op_mv and vocm_flash3_mv by about 2 mV
-* (amp bench rshunt note).
+* solve with KLU, twice as fast as the default solver at this size
 * The direct Newton step of the operating point fails here every time, so each of
-* the eight operating points goes straight to gmin stepping (noopiter).
-.option klu rshunt=1e12 noopiter
+* the eight operating points goes straight to gmin stepping (noopiter). The bench
+* sets no rshunt, because against its 1 Gohm DC paths 1 Tohm a node raised the
+* operating point's output common mode by about 2 mV (amp bench rshunt note).
+.option klu noopiter
 
 .param tper = {100n*(1 + 3*lp)}
 .param tstep = {8.1*tper}
 .param tback = {9.1*tper}
 .param tcm = {10*tper}
 .param ncycles = 10
+.param rprobe = 1
 .param tend = {(10 + ncycles)*tper}
 
 * one amplify phase: bias, amp, cmfb, both MDACs and both flashes
@@ -166,8 +164,11 @@ Vprobecm cmo cmi dc 0 ac 0
 Iprobecm 0 cmi dc 0 ac 0
 
 * probe the first-stage loop between the diode and the load gates
-Vprobeloc vgl vgl_load dc 0 ac 0
-Iprobeloc 0 vgl_load dc 0 ac 0
+* A floating current i across Rprobe is a series voltage of i x Rprobe. A 0 V source
+* in place of the 1 ohm left every DC method failing at ss_cold and ff_hot, lp = 0.
+Rprobe vgl vgl_load {rprobe}
+Iprobelv vgl vgl_load dc 0 ac 0
+Iprobeli 0 vgl_load dc 0 ac 0
 
 * copy the amplifying pair's stack onto replicas from the cell's own node voltages
 * Each replica has the size of its device in xschem/amp.sch, and only ports and
@@ -257,6 +258,7 @@ Xm2 vss vcm vrefp vrefn vtarget lph vinp vinn
 .csparam tmax = {tper/20}
 .csparam ncycles = {ncycles}
 .csparam vdd = {vdd}
+.csparam rprobe = {rprobe}
 
 .control
 echo "range lp $&range, clock period $&tper s"
@@ -269,7 +271,7 @@ foreach c 1 2
   foreach n outp outn cmo cmi vgl vgl_load
     save xm{$c}.{$n}
   end
-  foreach n vdda_amp vtail vstage2 vcasc vcmfb vprobecm vprobeloc
+  foreach n vdda_amp vtail vstage2 vcasc vcmfb vprobecm
     save v.xm{$c}.{$n}#branch
   end
   foreach n vdd tail src dp dn o1p o1n lp ln
@@ -365,12 +367,12 @@ ac dec 20 1 10g
 * inject into the first-stage loop
 foreach c 1 2
   alter @i.xm{$c}.iprobecm[acmag] = 0
-  alter @v.xm{$c}.vprobeloc[acmag] = 1
+  alter @i.xm{$c}.iprobelv[acmag] = 1
 end
 ac dec 20 1 10g
 foreach c 1 2
-  alter @v.xm{$c}.vprobeloc[acmag] = 0
-  alter @i.xm{$c}.iprobeloc[acmag] = 1
+  alter @i.xm{$c}.iprobelv[acmag] = 0
+  alter @i.xm{$c}.iprobeli[acmag] = 1
 end
 ac dec 20 1 10g
 
@@ -386,7 +388,7 @@ foreach c 1 2
   let ti = -iv/(1 + iv)
   let tsc_{$c} = (tv*ti - 1)/(tv + ti + 2)
   let tv = -ac5.v(xm{$c}.vgl)/ac5.v(xm{$c}.vgl_load)
-  let iv = ac6.i(v.xm{$c}.vprobeloc)
+  let iv = (ac6.v(xm{$c}.vgl) - ac6.v(xm{$c}.vgl_load))/rprobe
   let ti = -iv/(1 + iv)
   let tll_{$c} = (tv*ti - 1)/(tv + ti + 2)
 end
@@ -436,11 +438,10 @@ foreach c 1 2
 end
 
 * run the clocked transient: settling, a differential step, a common-mode step
-* With the default absolute tolerances and no rshunt, the lp = 1 runs at tt and
-* ff_hot stopped on a 2.5e-20 s step at an edge, on the 1 nF VCM node. reltol
-* 1e-3 in place of the kit header's 1e-4 takes a sixth off the run; at tt it moved
-* the common-mode figures by under 1 mV and the slew rate by 2% (converter
-* run-time note), and no row reads the transient.
+* The absolute tolerances are those of the time-step fix (amp bench time-step
+* note). reltol 1e-3 in place of the kit header's 1e-4 takes a sixth off the run;
+* at tt it moved the common-mode figures by under 1 mV and the slew rate by 2%
+* (converter run-time note), and no row reads the transient.
 option reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
 tran 0.1n $&tend 0 $&tmax
 let t1 = tstep - tper
