@@ -1,6 +1,8 @@
 # Amp bench with the real bias, MDACs and flashes
 
-The amp bench (`tb/amp.sp`) holds two copies of the amplifier's neighbourhood, one for each amplify phase. Each copy has its own bias cell, amp, cmfb, MDAC1 and MDAC2 wired as in `gavra_core`, and FLASH2 and FLASH3 on the outputs with 40 fF of estimated wiring a side. One ladder feeds the flashes of both copies, as in the converter. The phases are held at DC through 50 ohm, and only the CMFB clocks run.
+The amp bench (`tb/amp.sp`) holds two copies of the amplifier's neighbourhood, one for each amplify phase. Both are instances of one bench subcircuit, `amplify_phase`, so a change to the neighbourhood is made once. It holds a bias cell, the amp, cmfb, MDAC1 and MDAC2 wired as in `gavra_core`, and FLASH2 and FLASH3 on the outputs with 40 fF of estimated wiring a side. One ladder feeds the flashes of both copies, as in the converter. The phases are held at DC through 50 ohm, and only the CMFB clocks run.
+
+The instance line sets what differs between the copies: the phase levels, the order of the two CMFB clocks and which MDAC's t4 takes the slew step. The parameter `amplifying` (1 or 2) weights the bench's own helpers, which are zero on the other side: the DC paths across the amplifying MDAC's Cf, the latch pulls of the two flashes, and the replicas of the amplifying pair. Each pair's gates have a probe, and the `.control` block injects at the amplifying one. Inside the subcircuit MDAC1 drives pair 1 and MDAC2 pair 2, and the nodes of pair N are named `xN`, `gN`, so the block loops over N = 1, 2 and reads `xmN`.
 
 | Copy | Amplifying | q1, q1e | q2, q2e | FLASH2 | FLASH3 |
 |---|---|---|---|---|---|
@@ -8,6 +10,24 @@ The amp bench (`tb/amp.sp`) holds two copies of the amplifier's neighbourhood, o
 | m2 | MDAC2, pair 2, tail 85% | high | low | holds a decision | reset |
 
 Both flashes load the outputs in both copies, because the converter wires them to outp and outn in every phase. The decisions t7 to t1 of every MDAC are held at d = 3 through 1 kohm. The slew step toggles t4 of the amplifying MDAC, which moves one unit from VREFN to VREFP and back. The input can't be used for the step, because the amplifying MDAC's input switches are open.
+
+## Figures
+
+Each figure is printed once for each copy, in the order m1, m2, except `sat_margin_mv` and `vocm_flash3_mv`.
+
+| Figure | Analysis | Meaning |
+|---|---|---|
+| `vocm_op_mv`, `ctrl_op_mv`, `idd_op_ua` | operating point | output common mode against the CMFB target, control voltage, amp supply current |
+| `itail_ua`, `istage2_ua`, `icasc_ua`, `icmfb_ua` | operating point | bias outputs |
+| `vocm_flash3_mv` | operating point | output common mode of m2 against VCM, where FLASH3 decides at the end of MDAC2's amplify phase |
+| `sat_margin_mv` | operating point | smallest Vds minus Vdsat of the first-stage stack, both copies |
+| `gain_db`, `ugf_mhz` | AC | amplifier gain at 1 Hz and its unity-gain frequency |
+| `loop_ugf_mhz`, `pm_deg` | AC | crossover and margin of the differential loop |
+| `cm_ugf_mhz`, `cm_pm_deg` | AC | output loop through the sinks |
+| `local_ugf_mhz`, `cm_pm_deg` | AC | first-stage loop, opened between `vgl` and the load gates (loop probe note) |
+| `vocm_clk_mv`, `ctrl_clk_mv`, `idd_clk_ua`, `amp_power_mw` | transient | averages over the period before the slew step |
+| `slew_vpus` | transient | slower edge of the 1.2 V differential step |
+| `cm_step_error_mv` | transient | output common mode against the stepped target, last of 10 cycles |
 
 ## Latches at their metastable point
 

@@ -8,7 +8,7 @@ The rows are listed from the bottom. Every MOS row sits between two tap strips (
 
 | Row | Contents | Order of units |
 |---|---|---|
-| 0 | Ccp, Ccn (22.9 um square), Rzp, Rzn, Rprobe | left to right |
+| 0 | Ccp, Ccn (22.9 um square), Rzp, Rzn | left to right |
 | 1 | tail array: Mtref, Mtail1 to Mtail20, then Msw15, Mdta, Mdtb, Mcd, Mcm, M2, M4 | 21 units of 4/1 u between two dummies; Mtref at the centre (10), the tail15 units at 3, 11 and 16, so every group has its centroid at 10 |
 | 2 | input pairs, then Msel1, Msel2, Mcnp, Mcnn | 24 fingers of 10/0.6 u in ABCDDCBA three times (A Min1p, B Min1n, C Min2p, D Min2n) between two dummies |
 | 3 | Mskp, Mskn, Mcnb1 to Mcnb3, Mda1, Mda2, Mdb2, Mdb1 | sinks in ABBA three times, 6 fingers of 2/1 u a unit |
@@ -19,16 +19,18 @@ Dummies have gate, drain and source on the row's supply, so LVS drops them. The 
 
 ## Results
 
-From `signoff run signoff/amp.toml` on the extracted layout:
+From `signoff run signoff/amp.toml` on the extracted layout of commit a0803a2 (SIGNOFF PASS):
 
 | Figure | Value |
 |---|---|
 | DRC (kit KLayout deck) | no violation |
 | LVS | match (14 ports) |
-| amp.area_um2 | 20196 |
-| amp.wiring_fF | 1488 |
-| Open-loop gain, MDAC1 load, lp = 0 | 101.6 dB (tt), 102.5 dB (ss_cold), 94.5 dB (ff_hot) |
+| amp.area_um2 | 21033 |
+| amp.wiring_fF | 1800 |
+| Open-loop gain, MDAC1 load, lp = 0 | 101.1 dB (tt), 101.8 dB (ss_cold), 94.8 dB (ff_hot) |
 | amp_layout_via | caught by LVS |
+
+The cell had 21386 um2 and 1857 fF of wiring at commit 38d3d55, before the loop-probe resistor was taken out (loop probe note).
 
 The gain comes from `tb/amp_open_loop.sp`, which holds MDAC1 in its amplify phase with MDAC2, both flashes, bias and cmfb from their schematics, and reads the gain at 1 Hz after the operating point. Each corner takes about 0.3 core-minutes.
 

@@ -14,6 +14,8 @@ The phases come from the bench sources at 10 MS/s. Each comparator has its own l
 
 All three comparators are searched at once by bisection, one trial decision each per transient run. The window is ±0.2 V around the tap difference and the search takes 7 runs, so the trip point is known to 3.1 mV (a quantisation sigma of 0.9 mV against an offset sigma near 10 mV, which adds 0.4% to the sigma). A first version took 12 runs for 0.1 mV. The runs were cut to 10, then to 8 with the step limit below, and then to 7, to keep the CI pass within its simulation budget. Four samples at tt gave offsets within 0.8 mV of the 10-step search with 8 steps. The 7-step search was judged only by the CI run that followed it. Every run makes two decisions. The earlier one is made at the edge of the window, on the opposite side of the trip point to the decision that ended the previous run, and the input then steps to the trial value (for FLASH2 and FLASH3 about 17 ns before the decision, when the residue has settled). Every trial decision therefore follows an opposite decision, an input step and a reset, so the settling of the input and of the preamplifier and any memory of the latch enter the trip point. A comparator whose trip point lies outside the window prints no offset, and its run fails.
 
+The bench prints half the last step as `offset_resolution_mv`, 1.56 mV with 7 steps. At that resolution every nominal threshold at the crossings read ±1.56 mV, so the crossings bisect in 9 steps instead. They set the nutmeg variable `offset_steps = 9` in their `.spiceinit` (`tb/crossing/crossings.toml`), which the bench reads in place of its 7, and the crossing row comp_threshold_resolution holds the printed resolution (0.39 mV) to at most 0.5 mV. CI keeps 7 steps.
+
 MDAC1 is not instantiated for FLASH1. The bench carries a replica of its sampling network with the devices of `xschem/mdac.sch` (eight switches and capacitors a side, the top-plate switches on q1e), because the whole MDAC cell made each run about three times slower. The replica resets its capacitors to VCM in q2 in place of the references, so the charge that they return to the input when q1 rises has the right size but not the code dependence.
 
 ## Figures
