@@ -99,6 +99,41 @@ let vocm_flash3_error_mv = ((outp_flash3 + outn_flash3)/2 - 1.5)*1000
 echo "vocm_error_mv = $&vocm_error_mv"
 echo "vocm_flash3_error_mv = $&vocm_flash3_error_mv"
 
+* output common mode at every FLASH3 decision of the record
+* FLASH3 decides on sample n at the falling edge of q1e one period later. Each value
+* is read where that edge starts, between the two time points around it, and both
+* extremes are printed only if every decision lies inside the run.
+let vocm_record = (v(xcore.outp) + v(xcore.outn))/2 - 1.5
+let points = length(time)
+let decision = 1
+let found = 0
+let vocm_flash3_max = -1e9
+let vocm_flash3_min = 1e9
+while decision <= samples_n
+  let t_decision = first_s - edge_s/2 + decision*period_s
+  let index = floor(points - mean(time ge t_decision)*points + 0.5)
+  if index > 0 and index < points
+    let before = index - 1
+    let vocm_decision = vocm_record[before] + (vocm_record[index] - vocm_record[before])*(t_decision - time[before])/(time[index] - time[before])
+    if vocm_decision > vocm_flash3_max
+      let vocm_flash3_max = vocm_decision
+    end
+    if vocm_decision < vocm_flash3_min
+      let vocm_flash3_min = vocm_decision
+    end
+    let found = found + 1
+  end
+  let decision = decision + 1
+end
+if found eq samples_n
+  let vocm_flash3_mv = 1000*vocm_flash3_max
+  echo "vocm_flash3_mv = $&vocm_flash3_mv"
+  let vocm_flash3_mv = 1000*vocm_flash3_min
+  echo "vocm_flash3_mv = $&vocm_flash3_mv"
+else
+  echo "only $&found of $&samples_n FLASH3 decisions lie inside the run"
+end
+
 * power of supplies and references over the record
 let t_begin = first_s
 let t_end = first_s + samples_n*period_s

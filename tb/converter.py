@@ -17,7 +17,7 @@ import adc_post  # noqa: E402
 import ngspice_run  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-DECK_FIGURES = ("power_mw", "vocm_error_mv", "vocm_flash3_error_mv")
+DECK_FIGURES = ("power_mw", "vocm_error_mv", "vocm_flash3_error_mv", "vocm_flash3_mv")
 
 
 class RunError(Exception):
@@ -53,17 +53,28 @@ def run_converter(deck, folder):
     body = inline("\n".join(lines[1:]))
     text = ngspice(folder, f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
 
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in DECK_FIGURES:
-            figures[match[1]] = float(match[2])
-    missing = [name for name in DECK_FIGURES if name not in figures]
-    if missing:
-        raise RunError(f"the converter run printed no {', '.join(missing)}")
-
+    figures = deck_figures(text)
     stimulus, result = adc_post.analyse_run(folder)
     return stimulus, result, figures
+
+
+def deck_figures(text):
+    """Every value that the converter deck printed under each of DECK_FIGURES, in order."""
+    figures = {name: [] for name in DECK_FIGURES}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in figures:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise RunError(f"the converter run printed {match[1]} as {match[2]!r}") from None
+            if not np.isfinite(value):
+                raise RunError(f"the converter run printed {match[1]} as {match[2]!r}")
+            figures[match[1]].append(value)
+    missing = [name for name, values in figures.items() if not values]
+    if missing:
+        raise RunError(f"the converter run printed no {', '.join(missing)}")
+    return figures
 
 
 def characterise(folder, extra=()):
@@ -140,8 +151,9 @@ def main(argv):
 
     for name in ("sndr_db", "sfdr_db", "amplitude_dbfs", "phase_error_deg"):
         print(f"{name} = {result[name]:.3f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    for name, values in figures.items():
+        for value in values:
+            print(f"{name} = {value:.4f}")
     print(f"model_sndr_db = {model['sndr_db']:.3f}")
     print(f"model_sfdr_db = {model['sfdr_db']:.3f}")
     print(f"model_error_db = {abs(model['sndr_db'] - result['sndr_db']):.3f}")

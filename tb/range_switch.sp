@@ -68,7 +68,10 @@ Rinp vinp_source vinp 200
 Vinn vinn_source 0 1.5
 Rinn vinn_source vinn 200
 
-* both MDACs' decisions held at d = 4 through 1 kohm
+* decisions held through 1 kohm: MDAC1 at d = 4, MDAC2 at d = 2
+* These are the decisions that the flashes take for a mid-scale input, so both
+* residues stay at -0.6 V differential. MDAC2 held at d = 4 as well would be asked
+* for -3.0 V and drive the amplifier to its rails in every MDAC2 amplify phase.
 Vhigh decide_high 0 {vdd}
 Vlow decide_low 0 0
 Rt1_7 decide_low t1_7 1k
@@ -78,9 +81,9 @@ Rt2_6 decide_low t2_6 1k
 Rt1_5 decide_low t1_5 1k
 Rt2_5 decide_low t2_5 1k
 Rt1_4 decide_high t1_4 1k
-Rt2_4 decide_high t2_4 1k
+Rt2_4 decide_low t2_4 1k
 Rt1_3 decide_high t1_3 1k
-Rt2_3 decide_high t2_3 1k
+Rt2_3 decide_low t2_3 1k
 Rt1_2 decide_high t1_2 1k
 Rt2_2 decide_high t2_2 1k
 Rt1_1 decide_high t1_1 1k
@@ -107,7 +110,7 @@ xmdac2 vdda 0 outp outn x2p x2n outp outn t2_7 t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 vre
 Etail_gate tail_gate 0 iamp_tail 0 1
 Etail_drain tail_drain 0 xamp.tail 0 1
 Vm_amp_tail tail_drain tail_replica 0
-Xtail_replica tail_replica tail_gate 0 0 sg13_hv_nmos w=4u l=1u ng=1
+Xtail_replica tail_replica tail_gate 0 0 sg13_hv_nmos w=12u l=3u ng=1
 Eload_gate load_gate 0 xamp.vgl 0 1
 Eload_p_drain load_p_drain 0 xamp.lp 0 1
 Vm_amp_load_p load_p_replica load_p_drain 0
@@ -130,6 +133,7 @@ Xsink_n_replica sink_n_replica sink_gate 0 0 sg13_hv_nmos w=72u l=1u ng=36
 * ends within 2 us of a toggle ends one gap and one edge before it.
 .csparam t_low_v={t_low} t_high_v={t_high} t_end_v={t_end}
 .csparam period_high_v={period_high} period_low_v={period_low} lag={gap + edge}
+.csparam lag_flash3={gap + edge + early}
 
 .control
 save i(vm_tail) i(vm_stage2) i(vm_casc) i(vm_cmfb) i(vm_amp_tail) i(vm_amp_load_p) i(vm_amp_load_n) i(vm_amp_sink_p) i(vm_amp_sink_n) v(outp) v(outn) v(vcm)
@@ -179,6 +183,18 @@ echo "vocm_2us_mv = $&vocm_mv"
 let vocm_low_mv = 1000*vocm_low_final
 let vocm_high_mv = 1000*vocm_high_final
 echo "output common mode settled at $&vocm_low_mv mV low, $&vocm_high_mv mV high"
+
+* output common mode at FLASH3's decision 2 us after each toggle
+* FLASH3 decides at the falling edge of q1e, the end of MDAC2's amplify phase, and
+* each value is read where that edge starts, in the last cycle before the 2 us mark.
+let t_low_flash3 = t_low_v + 2e-6 - period_low_v/2 - lag_flash3
+let t_high_flash3 = t_high_v + 2e-6 - period_high_v/2 - lag_flash3
+meas tran vocm_flash3_low find vocm at=$&t_low_flash3
+meas tran vocm_flash3_high find vocm at=$&t_high_flash3
+let vocm_flash3_mv = 1000*vocm_flash3_low
+echo "vocm_flash3_mv = $&vocm_flash3_mv"
+let vocm_flash3_mv = 1000*vocm_flash3_high
+echo "vocm_flash3_mv = $&vocm_flash3_mv"
 
 * count conversions after each toggle until all is settled
 * A conversion is counted invalid until, at the end of its MDAC1 amplify phase,
