@@ -21,7 +21,7 @@ MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
 VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-BLKSEQ -Wno-ZERODLY
 
-.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 test crossings overrange noise datasheet clean
+.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 adc10-cosim test crossings overrange noise datasheet clean
 
 all: netlist cosim model logic layout $(MERGED) venv
 
@@ -119,6 +119,17 @@ adc10 adc2p5: all
 	cp $$run/spectrum.png build/$@_spectrum.png; \
 	echo "spectrum in build/$@_spectrum.png"; \
 	if [ $$status -ne 0 ]; then echo "signoff sim exit $$status: a row above is missed or has no value"; fi
+
+# whole converter at tt with the logic co-simulated in d_cosim, outside CI
+# The run's post script replays the logic on the same run's decisions and
+# fails when a code differs.
+adc10-cosim: all
+	@status=0; signoff sim tb/records.toml adc10_cosim --corner tt > build/adc10_cosim.log 2>&1 || status=$$?; \
+	run=build/signoff/records.sim.adc10_cosim/spec/adc10_cosim/tt; \
+	grep -E '^(sndr_db|compared_codes|code_mismatches|sample) ' $$run/run.log || true; \
+	if ! grep -q '^code_mismatches = 0$$' $$run/run.log; then \
+		echo "adc10-cosim failed (signoff sim exit $$status), see build/adc10_cosim.log and $$run"; exit 1; \
+	fi
 
 # whole converter 2 dB beyond full scale, outside CI
 overrange: all

@@ -6,6 +6,25 @@
 .include $ROOT/spice/gavra_core.spice
 .include $ROOT/tb/sources.spice
 
+* phases through 50 ohm, 2 ns gaps, early phases for the top plates
+* Every phase starts high (q2 and q2e for one edge only), so that every comparator
+* is in reset at the operating point. The phases are repeating PWL sources, not
+* pulses: a pulse source now and then left out the breakpoint at the end of an
+* edge, and the step that then spanned the edge stopped the run (converter time
+* step note).
+Vq1 q1_source 0 pwl(0 {vdd} {edge} {vdd} {edge + pulse_width} {vdd} {2*edge + pulse_width} 0
++ {period} 0 {period + edge} {vdd} r={edge})
+Rq1 q1_source q1 50
+Vq2 q2_source 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0 {period/2} 0 {period/2 + edge} {vdd}
++ {period/2 + edge + pulse_width} {vdd} {period/2 + 2*edge + pulse_width} 0 {period + 2*edge} 0 r={2*edge})
+Rq2 q2_source q2 50
+Vq1e q1e_source 0 pwl(0 {vdd} {edge} {vdd} {edge + pulse_width - early} {vdd} {2*edge + pulse_width - early} 0
++ {period} 0 {period + edge} {vdd} r={edge})
+Rq1e q1e_source q1e 50
+Vq2e q2e_source 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0 {period/2} 0 {period/2 + edge} {vdd}
++ {period/2 + edge + pulse_width - early} {vdd} {period/2 + 2*edge + pulse_width - early} 0 {period + 2*edge} 0 r={2*edge})
+Rq2e q2e_source q2e 50
+
 * timing
 .param samples=128 latency=3
 .param fin={signal_bin*fs/samples}
@@ -33,31 +52,70 @@ xcore vdda vddl 0 vinp vinn vrefp vrefn vcm q1 q2 q1e q2e lp clkl
 + t3l15 t3l14 t3l13 t3l12 t3l11 t3l10 t3l9 t3l8 t3l7 t3l6 t3l5 t3l4 t3l3 t3l2 t3l1
 + gavra_core
 
-* correction logic in Icarus
-* One threshold for both levels: an unknown state between them would give the
-* logic two clock edges for one.
-abridge_in [rst_n clkl t3l15 t3l14 t3l13 t3l12 t3l11 t3l10 t3l9 t3l8 t3l7 t3l6 t3l5 t3l4 t3l3 t3l2 t3l1 t2l7 t2l6 t2l5 t2l4 t2l3 t2l2 t2l1 t1l7 t1l6 t1l5 t1l4 t1l3 t1l2 t1l1]
-+ [d_rst_n d_clkl d_t3l15 d_t3l14 d_t3l13 d_t3l12 d_t3l11 d_t3l10 d_t3l9 d_t3l8 d_t3l7 d_t3l6 d_t3l5 d_t3l4 d_t3l3 d_t3l2 d_t3l1 d_t2l7 d_t2l6 d_t2l5 d_t2l4 d_t2l3 d_t2l2 d_t2l1 d_t1l7 d_t1l6 d_t1l5 d_t1l4 d_t1l3 d_t1l2 d_t1l1] to_logic
-.model to_logic adc_bridge in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p
-acorrect [d_rst_n d_clkl d_t3l15 d_t3l14 d_t3l13 d_t3l12 d_t3l11 d_t3l10 d_t3l9 d_t3l8 d_t3l7 d_t3l6 d_t3l5 d_t3l4 d_t3l3 d_t3l2 d_t3l1 d_t2l7 d_t2l6 d_t2l5 d_t2l4 d_t2l3 d_t2l2 d_t2l1 d_t1l7 d_t1l6 d_t1l5 d_t1l4 d_t1l3 d_t1l2 d_t1l1] [d7 d6 d5 d4 d3 d2 d1 d0] correct
-* The output delay of 20 ns is longer than the largest time step (16 ns at most),
-* so d_cosim always hands a new code straight on and never cuts back a step that
-* Icarus has already passed: with 10 ps, the 2.5 MS/s run stopped on a time
-* reversal at ss_cold and on a 5e-21 s step at tt. The code is read half a
-* period after the clock edge, so the delay moves no code that is read.
-.model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/gavra_correct.vvp"] delay=20n
-abridge_out [d7 d6 d5 d4 d3 d2 d1 d0] [b7 b6 b5 b4 b3 b2 b1 b0] to_code
-* 1 ns edges: the code nodes drive nothing, so fast edges only add time steps
-.model to_code dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 2*v(b1) + 1*v(b0)
+* logic inputs
+* Each decision line is loaded with the routed logic's input buffer
+* (sg13g2_buf_1, A, 2.26 fF) and the logic clock with the root of its clock
+* tree (sg13g2_buf_4, A, 3.70 fF), pin capacitances from the typical Liberty
+* (sg13g2_stdcell_typ_1p20V_25C). The wire is the largest inside the logic in
+* the flow's 6_final.spef (3.91 fF on t1[0], 6.92 fF on clk) plus an estimated
+* 100 um of metal 2 at 0.1 fF/um from the shifters to the logic's pins.
+.param cdecision=16.2f cclock=20.6f
+Cclkl clkl 0 {cclock}
+Ct1l7 t1l7 0 {cdecision}
+Ct1l6 t1l6 0 {cdecision}
+Ct1l5 t1l5 0 {cdecision}
+Ct1l4 t1l4 0 {cdecision}
+Ct1l3 t1l3 0 {cdecision}
+Ct1l2 t1l2 0 {cdecision}
+Ct1l1 t1l1 0 {cdecision}
+Ct2l7 t2l7 0 {cdecision}
+Ct2l6 t2l6 0 {cdecision}
+Ct2l5 t2l5 0 {cdecision}
+Ct2l4 t2l4 0 {cdecision}
+Ct2l3 t2l3 0 {cdecision}
+Ct2l2 t2l2 0 {cdecision}
+Ct2l1 t2l1 0 {cdecision}
+Ct3l15 t3l15 0 {cdecision}
+Ct3l14 t3l14 0 {cdecision}
+Ct3l13 t3l13 0 {cdecision}
+Ct3l12 t3l12 0 {cdecision}
+Ct3l11 t3l11 0 {cdecision}
+Ct3l10 t3l10 0 {cdecision}
+Ct3l9 t3l9 0 {cdecision}
+Ct3l8 t3l8 0 {cdecision}
+Ct3l7 t3l7 0 {cdecision}
+Ct3l6 t3l6 0 {cdecision}
+Ct3l5 t3l5 0 {cdecision}
+Ct3l4 t3l4 0 {cdecision}
+Ct3l3 t3l3 0 {cdecision}
+Ct3l2 t3l2 0 {cdecision}
+Ct3l1 t3l1 0 {cdecision}
 
 * step control
 * The whole converter needs looser tolerances than the block benches to finish
-* in CI: each accepted step costs about 50 ms of PSP evaluations.
-.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 klu
+* in CI: each accepted step costs about 50 ms of PSP evaluations. trtol = 3 keeps
+* the step short where the comparators reset and decide: a longer step there sent
+* the Newton iteration of the PSP devices, which have no voltage limiting, to a
+* NaN that every shorter retry inherited.
+.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=3 klu
 
 * common-mode loop starts at its nominal control voltage
 .ic v(xcore.cmfb)={vctl_nom}
+
+* every output latch starts with its decision low
+* The operating point otherwise leaves all 29 NOR latches at their metastable
+* point, and they resolved together in the first nanoseconds.
+.ic v(xcore.xflash1.xcomp1.lq)=0 v(xcore.xflash1.xcomp2.lq)=0 v(xcore.xflash1.xcomp3.lq)=0
++ v(xcore.xflash1.xcomp4.lq)=0 v(xcore.xflash1.xcomp5.lq)=0 v(xcore.xflash1.xcomp6.lq)=0
++ v(xcore.xflash1.xcomp7.lq)=0
+.ic v(xcore.xflash2.xcomp1.lq)=0 v(xcore.xflash2.xcomp2.lq)=0 v(xcore.xflash2.xcomp3.lq)=0
++ v(xcore.xflash2.xcomp4.lq)=0 v(xcore.xflash2.xcomp5.lq)=0 v(xcore.xflash2.xcomp6.lq)=0
++ v(xcore.xflash2.xcomp7.lq)=0
+.ic v(xcore.xflash3.xcomp1.lq)=0 v(xcore.xflash3.xcomp2.lq)=0 v(xcore.xflash3.xcomp3.lq)=0
++ v(xcore.xflash3.xcomp4.lq)=0 v(xcore.xflash3.xcomp5.lq)=0 v(xcore.xflash3.xcomp6.lq)=0
++ v(xcore.xflash3.xcomp7.lq)=0 v(xcore.xflash3.xcomp8.lq)=0 v(xcore.xflash3.xcomp9.lq)=0
++ v(xcore.xflash3.xcomp10.lq)=0 v(xcore.xflash3.xcomp11.lq)=0 v(xcore.xflash3.xcomp12.lq)=0
++ v(xcore.xflash3.xcomp13.lq)=0 v(xcore.xflash3.xcomp14.lq)=0 v(xcore.xflash3.xcomp15.lq)=0
 
 * values for the control section
 .csparam fs_hz={fs} fin_hz={fin} first_s={first_sample} period_s={period}
@@ -65,9 +123,17 @@ Bcode code 0 v=128*v(b7) + 64*v(b6) + 32*v(b5) + 16*v(b4) + 8*v(b3) + 4*v(b2) + 
 .csparam vdd_v={vdd} vddl_v={vddl} tstop={cycles*period} cycle_start={settle_cycles*period}
 .csparam tstep={min(period/25, 16n)}
 .csparam amplitude_v={amplitude} edge_s={edge} gap_s={gap} early_s={early}
+.param cosim=0
+.csparam cosim_logic={cosim}
 
 .control
-save v(code) v(xcore.outp) v(xcore.outn) i(vdda) i(vddl) i(vrefp) i(vrefn) i(vvcm)
+save v(xcore.outp) v(xcore.outn) i(vdda) i(vddl) i(vrefp) i(vrefn) i(vvcm)
+save v(rst_n) v(clkl) v(t3l15) v(t3l14) v(t3l13) v(t3l12) v(t3l11) v(t3l10) v(t3l9) v(t3l8)
+save v(t3l7) v(t3l6) v(t3l5) v(t3l4) v(t3l3) v(t3l2) v(t3l1) v(t2l7) v(t2l6) v(t2l5)
+save v(t2l4) v(t2l3) v(t2l2) v(t2l1) v(t1l7) v(t1l6) v(t1l5) v(t1l4) v(t1l3) v(t1l2) v(t1l1)
+if cosim_logic = 1
+  save v(code)
+end
 tran $&tstep $&tstop
 
 * stimulus for the spectrum
@@ -85,7 +151,15 @@ echo "vcm_v 1.5" >> stimulus.txt
 echo "edge_s $&edge_s" >> stimulus.txt
 echo "gap_s $&gap_s" >> stimulus.txt
 echo "early_s $&early_s" >> stimulus.txt
-wrdata code.txt v(code)
+echo "vddl_v $&vddl_v" >> stimulus.txt
+if cosim_logic = 1
+  wrdata cosim_code.txt v(code)
+end
+
+* logic inputs for the replay of the correction logic
+set wr_singlescale
+set wr_vecnames
+wrdata decisions.txt v(rst_n) v(clkl) v(t3l15) v(t3l14) v(t3l13) v(t3l12) v(t3l11) v(t3l10) v(t3l9) v(t3l8) v(t3l7) v(t3l6) v(t3l5) v(t3l4) v(t3l3) v(t3l2) v(t3l1) v(t2l7) v(t2l6) v(t2l5) v(t2l4) v(t2l3) v(t2l2) v(t2l1) v(t1l7) v(t1l6) v(t1l5) v(t1l4) v(t1l3) v(t1l2) v(t1l1)
 
 * output common mode at the first sample and at FLASH3's first decision
 let t_mdac1 = first_s + period_s/2

@@ -6,7 +6,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spectrum  # noqa: E402
+import replay  # noqa: E402
 
 
 STIMULUS_NAMES = ("fs_hz", "cycle_start_s", "fin_hz", "first_sample_s", "period_s",
@@ -83,8 +85,9 @@ def measure(codes, stimulus):
 
 
 def analyse_run(folder):
-    """Read a converter run folder, measure its spectrum, keep its codes and plot."""
+    """Replay the logic on a converter run's decisions, measure the spectrum, keep the codes and plot."""
     stimulus = read_stimulus(os.path.join(folder, "stimulus.txt"))
+    replay.replay(folder, stimulus)
     codes = read_codes(os.path.join(folder, "code.txt"), stimulus)
     print(f"measuring spectrum: {codes.size} samples, bin {int(stimulus['signal_bin'])}")
     result = measure(codes, stimulus)

@@ -1,6 +1,7 @@
 Comparator offset at the outermost tap pairs
 .param fs=10e6 vcm=1.5
 .include $ROOT/tb/sources.spice
+.include $ROOT/tb/phases.spice
 
 * looser absolute tolerances, as in the amp bench
 * Without them one mismatch sample at ff_hot stopped on "timestep too small" at

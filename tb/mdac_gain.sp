@@ -4,6 +4,7 @@ MDAC1 interstage gain with its next stage
 
 .param fs=10e6 vctl_nom=0.908
 .include $ROOT/tb/sources.spice
+.include $ROOT/tb/phases.spice
 
 * two inputs in the region where four comparators fire
 .param level_a=0.05 level_b=0.20 cycles_each=4

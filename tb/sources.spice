@@ -1,5 +1,6 @@
-* Gavra bench supplies, references and phases
-* The including deck sets fs.
+* Gavra bench supplies, references and phase timing
+* The including deck sets fs. The phase sources are in tb/phases.spice, or in the
+* converter bench itself.
 
 * operating point
 * Give the floating summing nodes and latches a DC path: without it the operating
@@ -24,18 +25,3 @@ Crefn vrefn 0 1n
 Vvcm vcm_source 0 1.5
 Rvcm vcm_source vcm 20
 Cvcm vcm 0 1n
-
-* phases through 50 ohm, 2 ns gaps, early phases for the top plates
-* Every phase starts high (q2 and q2e for one edge only), so that every comparator
-* is in reset at the operating point instead of balanced in a metastable latch.
-Vq1 q1_source 0 pulse({vdd} 0 {edge + pulse_width} {edge} {edge} {period - pulse_width - 2*edge} {period})
-Rq1 q1_source q1 50
-Vq2 q2_source q2_start pulse(0 {vdd} {period/2} {edge} {edge} {pulse_width} {period})
-Vq2_start q2_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
-Rq2 q2_source q2 50
-Vq1e q1e_source 0 pulse({vdd} 0 {edge + pulse_width - early} {edge} {edge} {period - pulse_width + early - 2*edge} {period})
-Rq1e q1e_source q1e 50
-Vq2e q2e_source q2e_start pulse(0 {vdd} {period/2} {edge} {edge} {pulse_width - early} {period})
-Vq2e_start q2e_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
-Rq2e q2e_source q2e 50
-

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(__file__))
 from test_spectrum import fitted_sndr_db  # noqa: E402
+from test_replay import write_decisions  # noqa: E402
 
 POST = os.path.join(os.path.dirname(__file__), "..", "tb", "adc_post.py")
 
@@ -32,14 +33,15 @@ def sampled_codes():
     return np.clip(np.floor(128 * (x + 1)), 0, 255)
 
 
-def write_run(folder, late=0, truncate=False, stimulus_nan=False, code_nan=False):
-    """Write stimulus.txt and code.txt as the whole-converter deck does."""
+def write_run(folder, late=0, truncate=False, stimulus_nan=False, record_nan=False):
+    """Write stimulus.txt and decisions.txt as the whole-converter deck does."""
     period = 1 / FS
     fin = BIN * FS / SAMPLES
     stimulus = {
         "fs_hz": FS, "cycle_start_s": SETTLE * period, "fin_hz": fin,
         "first_sample_s": SETTLE * period + OFFSET, "period_s": period,
         "latency": LATENCY, "samples": SAMPLES, "signal_bin": BIN, "phase_deg": PHASE_DEG,
+        "vddl_v": 1.2,
     }
     if stimulus_nan:
         stimulus["fin_hz"] = float("nan")
@@ -47,20 +49,19 @@ def write_run(folder, late=0, truncate=False, stimulus_nan=False, code_nan=False
         for name, value in stimulus.items():
             handle.write(f"{name} {value!r}\n")
 
-    # hold each code from 11 ns after its clock edge to the next change
+    # decisions that the logic turns into the ideal codes, late by whole periods
     codes = sampled_codes()
-    rows = [(0.0, 0.0)]
-    for n, code in enumerate(codes):
-        change = SETTLE * period + (n + LATENCY + late) * period + 11e-9
-        rows.append((change - 1e-9, rows[-1][1]))
-        rows.append((change, code))
-    rows.append((rows[-1][0] + period, rows[-1][1]))
-    table = np.array(rows)
+    write_decisions(folder, np.concatenate([np.repeat(codes[:1], late), codes])[:SAMPLES + LATENCY])
+    path = os.path.join(folder, "decisions.txt")
+    lines = open(path).read().splitlines()
     if truncate:
-        table = table[: len(table) * 3 // 4]
-    if code_nan:
-        table[len(table) // 2, 1] = np.nan
-    np.savetxt(os.path.join(folder, "code.txt"), table)
+        lines = lines[: len(lines) * 3 // 4]
+    if record_nan:
+        fields = lines[len(lines) // 2].split()
+        fields[3] = "nan"
+        lines[len(lines) // 2] = " ".join(fields)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     return codes[:SAMPLES]
 
 
@@ -98,13 +99,13 @@ class RunFolder(unittest.TestCase):
         self.check_refused("phase", late=1)
 
     def test_truncated_run_is_refused(self):
-        self.check_refused("run ends", truncate=True)
+        self.check_refused("record ends", truncate=True)
 
     def test_nan_in_stimulus_is_refused(self):
         self.check_refused("not a number", stimulus_nan=True)
 
-    def test_nan_in_codes_is_refused(self):
-        self.check_refused("not a number", code_nan=True)
+    def test_nan_in_record_is_refused(self):
+        self.check_refused("not a number", record_nan=True)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 Comparator thresholds of the three flashes from one slow ramp
 .param fs=10e6
 .include $ROOT/tb/sources.spice
+.include $ROOT/tb/phases.spice
 
 * step control as loose as the whole-converter bench's
 * With chgtol 1e-13, or with the default maximum order, the run stopped on

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 import adc_post  # noqa: E402
+import replay  # noqa: E402
 import spectrum  # noqa: E402
 
 FULL_SCALE_V = 1.2
@@ -27,6 +28,7 @@ def main():
         stimulus = adc_post.read_stimulus(os.path.join(folder, "stimulus.txt"))
         if "amplitude_v" not in stimulus:
             raise spectrum.RecordError("stimulus.txt lacks amplitude_v")
+        replay.replay(folder, stimulus)
         codes = adc_post.read_codes(os.path.join(folder, "code.txt"), stimulus)
     except (OSError, ValueError, KeyError, spectrum.RecordError) as error:
         print(f"reading failed: {error}")
