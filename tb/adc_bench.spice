@@ -93,11 +93,12 @@ Ct3l1 t3l1 0 {cdecision}
 
 * step control
 * The whole converter needs looser tolerances than the block benches to finish
-* in CI: each accepted step costs about 50 ms of PSP evaluations. trtol = 3 keeps
-* the step short where the comparators reset and decide: a longer step there sent
-* the Newton iteration of the PSP devices, which have no voltage limiting, to a
-* NaN that every shorter retry inherited.
-.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=3 klu
+* in CI: each accepted step costs about 50 ms of PSP evaluations. trtol = 1 keeps
+* the step short where the comparators reset and decide: a step rejected there
+* left the Newton iteration of the PSP devices, which have no voltage limiting, to
+* restart from a far point and run away to a NaN that every shorter retry
+* inherited (converter time step note).
+.option reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=1 klu
 
 * common-mode loop starts at its nominal control voltage
 .ic v(xcore.cmfb)={vctl_nom}
