@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, and rows 30 and 31 from the work on the model and the tail matching. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, rows 30 and 31 from the work on the model and the tail matching, and rows 32 to 36 from a review of the converter as built, once every row of the specification was met, and from a transistor run near Nyquist. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed against the specification before design work started, by r
      - minor
      - The ``model_dnl`` project row holds the model's DNL from code density over 65,536 points to 0.5 LSB on every mismatch draw of ``model_mc``.
      - ``model_dnl`` and the ``flash3_preamp_min`` fault
+   * - 32
+     - The settled output common mode read +8.6 to +16.0 mV from VCM in the amp bench and +7.0 to +16.6 mV in the converter runs, but -30.8 and -43.8 mV at tt (lp = 0 and 1) in ``range_switch``. At FLASH3's decisions, which have no redundancy, it moved with the signal from +2.0 to +17.7 mV, still settling after steps of about 80 mV at every phase change.
+     - serious
+     - The common-mode loop's nominal control voltage is the mean of its own control node (filtered over four periods and buffered), so the first-stage loop's own offset, which no replica sees, no longer reaches the output. The refresh capacitors are the size of the sense capacitors. ``range_switch`` holds decisions that keep MDAC2's residue in range, because MDAC2 at d = 4 drove the amplifier to its rails (output common-mode note).
+     - project rows ``vocm_flash3`` and ``vocm_flash3_2p5`` (every FLASH3 decision of the record), ``vocm_flash3_switch`` (2 us after each range change) and ``vocm_flash3_amp`` (amp bench operating point), each within ±15 mV at every corner
+   * - 33
+     - After a range change the output common mode stood 268 to 364 mV from its settled value and fell by a little under half each cycle, so 7 or 8 conversions after every change were invalid.
+     - minor
+     - The filtered nominal hangs from the replica, so it steps with the range, and each refresh now removes half of the sense capacitors' error.
+     - ``range_switch`` (``invalid_conversions``, 3 to 5 at the three corners), in the datasheet
+   * - 34
+     - The 31 shift_down outputs drove only the co-simulation bridges, so their edges, the vddl current and any kickback were those of unloaded inverters.
+     - minor
+     - Each decision line carries the pin capacitance of the logic's input buffer from the kit's Liberty (sg13g2_buf_1, and sg13g2_buf_4 at the root of the clock tree) and its wire from the routed logic's parasitics, plus 100 um of metal 2 to the logic. The logic is replayed on the recorded decisions after the transistor run.
+     - ``adc10``, ``adc2p5`` (converter time-step note)
+   * - 35
+     - A 216 ohm loop-probe resistor sat inside the product amp cell and its layout. The crossings gave each comparator's offset as half of the last bisection step (±1.562 mV), which could not miss short of a dead comparator.
+     - minor
+     - The resistor is out of the cell and its layout. The amp bench opens the first-stage loop in a bench copy of the extraction with the load gates on their own node. The crossings bisect in 9 steps and print the resolution (0.39 mV).
+     - ``amp`` bench (``cm_pm_deg``), ``signoff/amp.toml`` (DRC, LVS), crossing row ``comp_threshold_resolution`` (at most 0.5 mV)
+   * - 36
+     - A transistor run at 4.77 MHz (bin 61 of 128) was refused with "phase off by -1.94 deg (limit 1.27 deg)" although its codes give 49.7 dB SNDR. The fixed phase limit let the sampling network's own 1.1 to 1.5 ns delay pass only below about 3.1 MHz at 10 MS/s.
+     - serious
+     - The phase error is read as a sampling delay and held to a window of -4 to +2 ns, and the check refuses any window that a slip of one to four samples could land in at the bin of the record. Every converter run prints ``aperture_delay_ns``.
+     - the spectrum tests (a record sampled 1.5 ns early or late at bin 61 passes, slips of one to four samples are refused at bins 13, 51 and 61, a window too wide for its bin is refused), ``aperture_delay_ns`` in the datasheet
