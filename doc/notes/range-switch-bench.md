@@ -4,6 +4,8 @@ You change the range by driving `lp` and changing the clock rate at the same tim
 
 Each change falls on a cycle boundary of both rates. Every rate has its own set of phase sources (2 ns gaps, 0.5 ns edges, q1e and q2e falling 1.5 ns early) delayed to its first cycle, and a bench source passes on the set that belongs to the present interval. It changes over one edge after the boundary, where both sets stand at the same level, so no phase is cut short or doubled. The fixed-rate phases of `tb/sources.spice` are not used here, so the deck carries its own supplies and references with the same values.
 
+The input sits at mid-scale. MDAC1 holds d = 4 and MDAC2 d = 2, the decisions that their flashes take there, so both residues stay at -0.6 V differential. With MDAC2 at d = 4 as well, as in the first version of the bench, MDAC2 was asked for -3.0 V and drove the amplifier to its rails in every one of its amplify phases, which pulled the output common mode 15 to 44 mV below VCM (output common-mode note).
+
 ## Currents
 
 Every current is read at the end of the MDAC1 amplify phase (the falling edge of q2). Two microseconds is a whole number of periods at both rates, so the last such instant within 2 us of a toggle lies 2.5 ns before the 2 us mark.
@@ -24,18 +26,19 @@ The amplifier's own currents reach no port. The `iamp_*` ports carry only the mi
 | `settle_error_pct` | every current above against its value at the end of the same range, 2 us after each toggle (the row range_switch, at most 1%) |
 | `ratio_error_pct` | each bias output at the end of the low range against one quarter of its value before the first toggle and at the end of the run (the project row range_ratio, at most 5%) |
 | `vocm_2us_mv` | output common mode against VCM at the end of the MDAC1 amplify phase, 2 us after each toggle |
+| `vocm_flash3_mv` | output common mode against VCM at the FLASH3 decision (the falling edge of q1e) in the last cycle before the 2 us mark, each toggle (the project row vocm_flash3_switch, within ±15 mV) |
 | `invalid_conversions` | conversions after each toggle that are counted invalid |
 
 A conversion is counted invalid until, at the end of its MDAC1 amplify phase, the output common mode is within 5 mV of its settled value and every current above is within 1% of its final value. The settled values are those at the end of the same range. The count is taken from the toggle to the last conversion that fails the test, at the new rate.
 
-Results from the schematic, `signoff sim signoff/gavra.toml range_switch --corner CORNER`:
+Results with the extracted amp, `signoff sim signoff/gavra.toml range_switch --corner CORNER` on commit 65d01d6:
 
-| Corner | settle_error_pct, worst | ratio_error_pct, worst | vocm_2us_mv, to low / to high | settled common-mode error, low / high | invalid_conversions, to low / to high |
-|---|---|---|---|---|---|
-| tt | 0.094 | 0.020 | -57.5 / -43.7 | -30.8 / -43.8 mV | 7 / 7 |
-| ss_cold | 0.088 | 0.0097 | -31.4 / -8.4 | -11.2 / -8.4 mV | 7 / 7 |
-| ff_hot | 0.118 | 0.084 | -78.7 / -63.6 | -40.0 / -63.6 mV | 8 / 8 |
+| Corner | settle_error_pct, worst | ratio_error_pct, worst | vocm_2us_mv, to low / to high | vocm_flash3_mv, to low / to high | settled common-mode error, low / high | invalid_conversions, to low / to high |
+|---|---|---|---|---|---|---|
+| tt | 0.018 | 0.036 | +0.7 / +7.6 | -6.2 / -4.1 | +3.6 / +7.8 mV | 4 / 4 |
+| ss_cold | 0.010 | 0.021 | +2.3 / +5.1 | -1.7 / -3.6 | +2.2 / +5.7 mV | 3 / 4 |
+| ff_hot | 0.015 | 0.102 | +2.2 / +10.9 | -7.0 / -4.9 | +5.5 / +11.0 mV | 4 / 5 |
 
-The bias outputs settle within 0.0002% in 2 us. The amplifier's own currents are slower, and the worst of them is the second-stage sink on `outn` 2 us after the change to the low range. In the first conversions after a toggle, some currents are more than 1% off. After the change back to the high range, the second-stage sinks and the PMOS loads are 7.5% and 1.6% off in the first two conversions at tt (8.7% and 2.1% at ss_cold, 6.4% and 1.3% at ff_hot). After the change to the low range, only the sink on `outn` at ff_hot exceeds 1%, by 0.07%, in the first conversion. From the third conversion on, every current is within 1%, so the count is set by the output common mode. At tt it stands 268 mV below its settled value at the first conversion after the change to the low range and 287 mV above it after the change back (364 mV and 347 mV at ff_hot), and its error falls by a little under half each cycle.
+The count is set by the output common mode in every case. At tt it stands 166 mV below its settled value at the first conversion after the change to the low range and 276 mV above it after the change back (226 mV and 301 mV at ff_hot), and its error falls to about a third each cycle. The bias outputs are 4.2 to 8.4 % off in the first conversion after the change back to the high range and within 2.1 % in the second, and the amplifier's own currents follow them. After the change to the low range only the first conversion shows a current more than 1 % off (the tail and loads at ss_cold, 1.15 %, and the sink on `outn` at ff_hot, 1.13 %).
 
 One run takes 6.2 minutes of one core at tt, 7.0 at ss_cold and 6.7 at ff_hot (timed with the machine shared by other runs), so the three corners of a CI pass take about 20 core-minutes.
