@@ -126,8 +126,8 @@ adc10 adc2p5: all
 adc10-cosim: all
 	@status=0; signoff sim tb/records.toml adc10_cosim --corner tt > build/adc10_cosim.log 2>&1 || status=$$?; \
 	run=build/signoff/records.sim.adc10_cosim/spec/adc10_cosim/tt; \
-	grep -E '^(sndr_db|compared_codes|code_mismatches|sample) ' $$run/run.log || true; \
-	if ! grep -q '^code_mismatches = 0$$' $$run/run.log; then \
+	grep -E '^(sndr_db|compared_codes|code_mismatches|sample) ' $$run/post.log || true; \
+	if ! grep -q '^code_mismatches = 0$$' $$run/post.log; then \
 		echo "adc10-cosim failed (signoff sim exit $$status), see build/adc10_cosim.log and $$run"; exit 1; \
 	fi
 
