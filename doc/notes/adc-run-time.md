@@ -116,3 +116,32 @@ Copies of the tt 10 MS/s deck cut at 20 periods, run side by side by hand, showe
 | without any bridge or d_cosim | 2,096 | 120 s |
 
 The input bridges cost about two time points in five: each crossing of 0.55 V by one of the logic's 31 inputs posts a digital event 10 ps later, and the analog step is cut to meet it. The logic drives nothing in the analog core, so a trial (branch `replay`, not merged) recorded the 31 inputs and replayed them on `rtl/gavra_correct.sv` in Icarus afterwards, with the bridges' threshold and delays. On the 20-period deck it gave the same 11 codes as the co-simulation in 2,096 time points. All six whole runs of the trial, by `signoff sim signoff/gavra.toml adc10 adc2p5`, then stopped on "timestep too small" at vrefp: three in the first 2.6 ns (both rates at ff_hot, 10 MS/s at ss_cold), as the start-up trials above did, and three later, at 2.0 us (2.5 MS/s, ss_cold and tt) and 3.2 us (10 MS/s, tt). The bridges' events had kept the step small at those instants. A start that does not depend on them is the next step for the budget; it was not reached in this session.
+
+## Sixth cut: the correction logic replayed
+
+The transistor run now holds no bridges and no d_cosim. The deck records the 30 shifted decisions and the logic clock, with rst_n, at every accepted time point (`decisions.txt`), and `tb/replay.py` runs `rtl/gavra_correct.sv` on that record afterwards in Icarus, with the bench `tb/gavra_correct_replay.sv`. Each level is taken at its crossing of vddl/2, interpolated between the recorded points, because the receiving buffers switch near half their own supply and vddl moves from 1.08 V to 1.32 V over the corners. The replay writes `code.txt` in the form that the old code node gave, so `tb/adc_post.py` reads it as before. A missing Icarus, a missing or garbled record, a record that ends before the last code that is read, and an unknown code bit each fail the run (`tests/test_replay.py`).
+
+Without the bridges the runs stopped at the comparators' edges. The fix (converter time step note) starts the output latches decided, drives the phases from repeating PWL sources and holds trtol at 1. The bench also loads the decisions with the logic's input buffers now.
+
+Whole runs by `signoff sim signoff/gavra.toml adc10 --corner C` (and adc2p5) on commit 96ad5ac, two at a time, schematic with the extracted amp:
+
+| Run | SNDR | Power | Accepted time points | Transistor run | Whole command |
+|---|---|---|---|---|---|
+| 10 MS/s, tt | 50.545 dB | 5.350 mW | 24,851 | not kept | 19.5 min |
+| 10 MS/s, ss_cold | 49.400 dB | 3.914 mW | 24,081 | 16.6 min | 19.1 min |
+| 10 MS/s, ff_hot | 49.695 dB | 7.339 mW | 25,507 | 16.2 min | 18.1 min |
+| 2.5 MS/s, tt | 50.720 dB | 2.367 mW | 26,486 | 18.5 min | 18.5 min |
+| 2.5 MS/s, ss_cold | 49.240 dB | 1.819 mW | 25,686 | 17.4 min | 17.4 min |
+| 2.5 MS/s, ff_hot | 49.943 dB | 3.104 mW | 27,212 | 17.1 min | 17.1 min |
+
+The 10 MS/s command adds the characterisation and the model to the transistor run. The minutes are those of `scripts/run_minutes.py` and of the run folders' files. At 2.5 MS/s the run accepts about as many time points as the co-simulated run of the fourth trial (26,407 at tt), since trtol 1 gives back what the bridges cost, but each point is cheaper without the event-driven logic: the tt run took 18.5 min against 21.6 to 23.7 min before, though with fewer runs sharing the cores than in CI. `minutes` on both benches is now a little over twice the slowest of these runs.
+
+Levers tried on the way, each measured on copies of the decks cut short:
+
+| Lever | Effect |
+|---|---|
+| replay in place of d_cosim, nothing else | 2,096 time points for 20 periods against 3,564 (fifth trial), but every whole run stopped |
+| logic input loads (30 capacitors, no devices) | cost not measured on its own; alone they did not stop the failures |
+| latches started by `.ic` | cures the stop in the first nanoseconds |
+| repeating PWL phases | cost not measured on its own; cures the step that spanned a whole edge |
+| trtol 3, 2, 1 | 2,934, 3,252 and 4,321 time points for the first 20 periods at tt, 10 MS/s; only trtol 1 finished every run |
