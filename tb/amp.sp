@@ -145,9 +145,11 @@ Bcf2n x2n outn i = (v(x2n) - v(outn) + (v(outp) + v(outn))/2 - v(vcm))*1n*(ampli
 
 * The control node drives only gates, so a plain 1 Gohm across each sense capacitor
 * would pull the outputs to the control voltage. Each path is 1 Gohm in series with
-* VCM minus the replica voltage instead, and opens 1 ns into the transient.
-Bsensep outp cmo i = (v(outp) - v(cmo) - v(vtarget) + v(icmfb))*1n*(time < 1n)
-Bsensen outn cmo i = (v(outn) - v(cmo) - v(vtarget) + v(icmfb))*1n*(time < 1n)
+* VCM minus the loop's nominal instead (node nom of the cmfb cell, the buffered
+* mean of the control voltage, to which the refresh capacitors charge in the
+* clocked circuit), and opens 1 ns into the transient.
+Bsensep outp cmo i = (v(outp) - v(cmo) - v(vtarget) + v(xcmfb.nom))*1n*(time < 1n)
+Bsensen outn cmo i = (v(outn) - v(cmo) - v(vtarget) + v(xcmfb.nom))*1n*(time < 1n)
 
 * probe the gates of each pair differentially; the bench injects at the amplifying one
 Vprobe1p x1p g1n dc 0 ac 0

@@ -128,9 +128,10 @@ Rt2_1 decide_high t2_1 1k
 Bcfp xp outp i = (v(xp) - v(outp) + (v(outp) + v(outn))/2 - v(vcm))*1n
 Bcfn xn outn i = (v(xn) - v(outn) + (v(outp) + v(outn))/2 - v(vcm))*1n
 
-* set the sensing node through 1 Gohm against VCM minus the replica voltage
-Bsensep outp cmo i = (v(outp) - v(cmo) - v(vtarget) + v(icmfb))*1n
-Bsensen outn cmo i = (v(outn) - v(cmo) - v(vtarget) + v(icmfb))*1n
+* set the sensing node through 1 Gohm against VCM minus the loop's nominal
+* (node nom of the cmfb cell, as in the clocked circuit)
+Bsensep outp cmo i = (v(outp) - v(cmo) - v(vtarget) + v(xcmfb.nom))*1n
+Bsensen outn cmo i = (v(outn) - v(cmo) - v(vtarget) + v(xcmfb.nom))*1n
 
 * probe the pair 1 gates differentially
 Vprobep xp gn dc 0 ac 0.5

@@ -40,38 +40,25 @@ xflash3 vdda 0 outp outn q1e t3_15 t3_14 t3_13 t3_12 t3_11 t3_10 t3_9 t3_8 t3_7 
 Cw_outp outp 0 40f
 Cw_outn outn 0 40f
 
-* start the output latches of FLASH2 and FLASH3 on one side
-* The operating point leaves the NOR latch behind each comparator at its
-* metastable point, and with reltol above 1e-4 the run stopped on "timestep too
-* small" about 3.4 ns in, when the FLASH3 latches resolved together. One side of
-* each is pulled to ground through 1 kohm until 1 ns, as in the amp bench, so
-* that the lower half of each flash starts fired; the first clock edges overwrite it.
-Bpreset2_1 xflash2.xcomp1.lqb 0 i = v(xflash2.xcomp1.lqb)*1m*(time < 1n)
-Bpreset2_2 xflash2.xcomp2.lqb 0 i = v(xflash2.xcomp2.lqb)*1m*(time < 1n)
-Bpreset2_3 xflash2.xcomp3.lqb 0 i = v(xflash2.xcomp3.lqb)*1m*(time < 1n)
-Bpreset2_4 xflash2.xcomp4.lqb 0 i = v(xflash2.xcomp4.lqb)*1m*(time < 1n)
-Bpreset2_5 xflash2.xcomp5.lq 0 i = v(xflash2.xcomp5.lq)*1m*(time < 1n)
-Bpreset2_6 xflash2.xcomp6.lq 0 i = v(xflash2.xcomp6.lq)*1m*(time < 1n)
-Bpreset2_7 xflash2.xcomp7.lq 0 i = v(xflash2.xcomp7.lq)*1m*(time < 1n)
-Bpreset3_1 xflash3.xcomp1.lqb 0 i = v(xflash3.xcomp1.lqb)*1m*(time < 1n)
-Bpreset3_2 xflash3.xcomp2.lqb 0 i = v(xflash3.xcomp2.lqb)*1m*(time < 1n)
-Bpreset3_3 xflash3.xcomp3.lqb 0 i = v(xflash3.xcomp3.lqb)*1m*(time < 1n)
-Bpreset3_4 xflash3.xcomp4.lqb 0 i = v(xflash3.xcomp4.lqb)*1m*(time < 1n)
-Bpreset3_5 xflash3.xcomp5.lqb 0 i = v(xflash3.xcomp5.lqb)*1m*(time < 1n)
-Bpreset3_6 xflash3.xcomp6.lqb 0 i = v(xflash3.xcomp6.lqb)*1m*(time < 1n)
-Bpreset3_7 xflash3.xcomp7.lqb 0 i = v(xflash3.xcomp7.lqb)*1m*(time < 1n)
-Bpreset3_8 xflash3.xcomp8.lqb 0 i = v(xflash3.xcomp8.lqb)*1m*(time < 1n)
-Bpreset3_9 xflash3.xcomp9.lq 0 i = v(xflash3.xcomp9.lq)*1m*(time < 1n)
-Bpreset3_10 xflash3.xcomp10.lq 0 i = v(xflash3.xcomp10.lq)*1m*(time < 1n)
-Bpreset3_11 xflash3.xcomp11.lq 0 i = v(xflash3.xcomp11.lq)*1m*(time < 1n)
-Bpreset3_12 xflash3.xcomp12.lq 0 i = v(xflash3.xcomp12.lq)*1m*(time < 1n)
-Bpreset3_13 xflash3.xcomp13.lq 0 i = v(xflash3.xcomp13.lq)*1m*(time < 1n)
-Bpreset3_14 xflash3.xcomp14.lq 0 i = v(xflash3.xcomp14.lq)*1m*(time < 1n)
-Bpreset3_15 xflash3.xcomp15.lq 0 i = v(xflash3.xcomp15.lq)*1m*(time < 1n)
+* every output latch of FLASH2 and FLASH3 starts with its decision low
+* The operating point otherwise leaves the NOR latch behind each comparator at
+* its metastable point, and they resolved together in the first nanoseconds, as
+* in the converter bench (converter time step note); the first clock edges
+* overwrite the start.
+.ic v(xflash2.xcomp1.lq)=0 v(xflash2.xcomp2.lq)=0 v(xflash2.xcomp3.lq)=0
++ v(xflash2.xcomp4.lq)=0 v(xflash2.xcomp5.lq)=0 v(xflash2.xcomp6.lq)=0
++ v(xflash2.xcomp7.lq)=0
+.ic v(xflash3.xcomp1.lq)=0 v(xflash3.xcomp2.lq)=0 v(xflash3.xcomp3.lq)=0
++ v(xflash3.xcomp4.lq)=0 v(xflash3.xcomp5.lq)=0 v(xflash3.xcomp6.lq)=0
++ v(xflash3.xcomp7.lq)=0 v(xflash3.xcomp8.lq)=0 v(xflash3.xcomp9.lq)=0
++ v(xflash3.xcomp10.lq)=0 v(xflash3.xcomp11.lq)=0 v(xflash3.xcomp12.lq)=0
++ v(xflash3.xcomp13.lq)=0 v(xflash3.xcomp14.lq)=0 v(xflash3.xcomp15.lq)=0
 
 * KLU for speed; reltol 5e-4 in place of the kit header's 1e-4 (converter
-* run-time note)
-.option klu reltol=5e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* run-time note). trtol = 1 keeps the step short where the comparators reset
+* and decide: with the default of 7, sample 15 of a CI run stopped on "timestep
+* too small" at 198.6 ns, the failure of the converter time step note.
+.option klu reltol=5e-4 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=1
 
 .ic v(cmfb)={vctl_nom}
 

@@ -110,8 +110,8 @@ Rm1_t2_1 decide_high m1_t2_1 1k
 * 1 nS is 0.1% of the admittance of a feedback capacitor.
 Bm1_cfp m1_xp m1_outp i = (v(m1_xp) - v(m1_outp) + (v(m1_outp) + v(m1_outn))/2 - v(vcm))*1n
 Bm1_cfn m1_xn m1_outn i = (v(m1_xn) - v(m1_outn) + (v(m1_outp) + v(m1_outn))/2 - v(vcm))*1n
-Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vcm) + v(m1_icmfb))*1n
-Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vcm) + v(m1_icmfb))*1n
+Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vcm) + v(xm1_cmfb.nom))*1n
+Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vcm) + v(xm1_cmfb.nom))*1n
 
 * ---- m2, MDAC1 samples the input (q1 high, MDAC2 amplifies on pair 2) ----
 Xm2_bias vdda vss lph m2_itail m2_istage2 m2_icasc m2_icmfb bias
@@ -183,8 +183,8 @@ Rm2_t2_1 decide_high m2_t2_1 1k
 * add the DC paths, as in m1
 Bm2_cfp m2_xp m2_outp i = (v(m2_xp) - v(m2_outp) + (v(m2_outp) + v(m2_outn))/2 - v(vcm))*1n
 Bm2_cfn m2_xn m2_outn i = (v(m2_xn) - v(m2_outn) + (v(m2_outp) + v(m2_outn))/2 - v(vcm))*1n
-Bm2_sensep m2_outp m2_cmo i = (v(m2_outp) - v(m2_cmo) - v(vcm) + v(m2_icmfb))*1n
-Bm2_sensen m2_outn m2_cmo i = (v(m2_outn) - v(m2_cmo) - v(vcm) + v(m2_icmfb))*1n
+Bm2_sensep m2_outp m2_cmo i = (v(m2_outp) - v(m2_cmo) - v(vcm) + v(xm2_cmfb.nom))*1n
+Bm2_sensen m2_outn m2_cmo i = (v(m2_outn) - v(m2_cmo) - v(vcm) + v(xm2_cmfb.nom))*1n
 
 * read the differential voltage across MDAC1's sampling units
 * The probe loads nothing. With the top plates at VCM, it is the sampled input.

@@ -41,6 +41,22 @@ class NgspiceRun(unittest.TestCase):
             with self.assertRaises(ngspice_run.NgspiceError):
                 ngspice_run.run(Path(folder), "rc", deck)
 
+    def test_error_on_standard_error_fails(self):
+        deck = GOOD.replace(".endc", "let x = v(nosuch)\n.endc")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(ngspice_run.NgspiceError):
+                ngspice_run.run(Path(folder), "rc", deck)
+
+    def test_standard_error_kept_out_of_the_results(self):
+        # the control language reads '>' itself, so a script writes the note
+        deck = GOOD.replace(".endc", 'echo "result a 1"\nshell sh note.sh\n.endc')
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "note.sh").write_text('echo "Note: on standard error" >&2\n')
+            text = ngspice_run.run(Path(folder), "rc", deck)
+            self.assertIn("result a 1", text)
+            self.assertNotIn("Note: on standard error", text)
+            self.assertIn("Note: on standard error", (Path(folder) / "rc.err").read_text())
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -158,9 +158,11 @@ Vm1_probecm m1_cmo m1_cmi 0
 
 * The control node drives only gates, so a plain 1 Gohm across each sense capacitor
 * would pull the outputs to the control voltage. Each path is 1 Gohm in series with
-* VCM minus the replica voltage instead, and opens 1 ns into the transient.
-Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
-Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vtarget) + v(m1_icmfb))*1n*(time < 1n)
+* VCM minus the loop's nominal instead (node nom of the cmfb cell, the buffered
+* mean of the control voltage, to which the refresh capacitors charge in the
+* clocked circuit), and opens 1 ns into the transient.
+Bm1_sensep m1_outp m1_cmo i = (v(m1_outp) - v(m1_cmo) - v(vtarget) + v(xm1_cmfb.nom))*1n*(time < 1n)
+Bm1_sensen m1_outn m1_cmo i = (v(m1_outn) - v(m1_cmo) - v(vtarget) + v(xm1_cmfb.nom))*1n*(time < 1n)
 
 * ---- m2, MDAC2 amplifies (q1 high, pair 2, tail 85%) ----
 Vdda_m2 vdda_m2 0 {vdd}
@@ -249,8 +251,8 @@ Rm2_t1_1 decide_high m2_t1_1 1k
 * add the DC paths, as in m1
 Bm2_cfp m2_xp m2_outp i = (v(m2_xp) - v(m2_outp) + (v(m2_outp) + v(m2_outn))/2 - v(vcm))*1n
 Bm2_cfn m2_xn m2_outn i = (v(m2_xn) - v(m2_outn) + (v(m2_outp) + v(m2_outn))/2 - v(vcm))*1n
-Bm2_sensep m2_outp m2_cmo i = (v(m2_outp) - v(m2_cmo) - v(vtarget) + v(m2_icmfb))*1n*(time < 1n)
-Bm2_sensen m2_outn m2_cmo i = (v(m2_outn) - v(m2_cmo) - v(vtarget) + v(m2_icmfb))*1n*(time < 1n)
+Bm2_sensep m2_outp m2_cmo i = (v(m2_outp) - v(m2_cmo) - v(vtarget) + v(xm2_cmfb.nom))*1n*(time < 1n)
+Bm2_sensen m2_outn m2_cmo i = (v(m2_outn) - v(m2_cmo) - v(vtarget) + v(xm2_cmfb.nom))*1n*(time < 1n)
 
 * probe the differential loop, close the output loop
 Vm2_probep m2_xp m2_gn dc 0 ac 0
