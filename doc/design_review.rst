@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, and rows 30 and 31 from the work on the model and the tail matching. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, rows 30 and 31 from the work on the model and the tail matching, and row 32 from a transistor run near Nyquist. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan was reviewed against the specification before design work started, by r
      - minor
      - The ``model_dnl`` project row holds the model's DNL from code density over 65,536 points to 0.5 LSB on every mismatch draw of ``model_mc``.
      - ``model_dnl`` and the ``flash3_preamp_min`` fault
+   * - 32
+     - A transistor run at 4.77 MHz (bin 61 of 128) was refused with "phase off by -1.94 deg (limit 1.27 deg)" although its codes give 49.7 dB SNDR. The fixed phase limit let the sampling network's own 1.1 to 1.5 ns delay pass only below about 3.1 MHz at 10 MS/s.
+     - serious
+     - The phase error is read as a sampling delay and held to a window of -4 to +2 ns, and the check refuses any window that a slip of one to four samples could land in at the bin of the record. Every converter run prints ``aperture_delay_ns``.
+     - the spectrum tests (a record sampled 1.5 ns early or late at bin 61 passes, slips of one to four samples are refused at bins 13, 51 and 61, a window too wide for its bin is refused), ``aperture_delay_ns`` in the datasheet

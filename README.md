@@ -167,7 +167,7 @@ The others:
 
 ### Run time
 
-One whole-converter run takes one core. The budget of a CI pass is 240 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Two CI runs with the same benches gave:
+One whole-converter run takes one core. The budget of a CI pass is 200 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Two CI runs with the same benches gave:
 
 | Part | Runs | c173601 | b20df34 |
 |---|---|---|---|
@@ -188,7 +188,7 @@ One whole-converter run takes one core. The budget of a CI pass is 240 core-minu
 | **Total** | 156 | **219.5** | **246.1** |
 | `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min |
 
-The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. The pass meets 240 in one run and misses it in the other, so the budget stands in `signoff/pending`. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. Both runs are over the 200, so the budget stands in `signoff/pending`. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9.
 
 The six whole-converter runs take 127 to 140 core-minutes on their own. Four cuts are recorded in the converter run-time note under `doc/notes/`; the last went into the block benches (looser step control in the transients of comp_offset, range_switch, mdac_gain, with its flash latches started on one side as in the amp bench, and the amp bench's clocked run, and in the characterisation's threshold ramp), and took the CI runs of 5ced23f and be0eeee from 325.3 and 301.1 core-minutes by the older count to the figures above. Every row holds; mdac_gain_error moved from -0.382 % / +0.238 % to -0.379 % / +0.231 %, one FLASH1 offset of 90 moved by one bisection step, and the converter's 768 codes are the same as before. A trial that replays the correction logic on the recorded decisions in place of the co-simulation cut the time points of a 20-period converter run by 41 % with the same codes, but all six whole runs then stopped on a time step too small at vrefp (note). `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
 

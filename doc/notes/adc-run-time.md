@@ -116,3 +116,14 @@ Copies of the tt 10 MS/s deck cut at 20 periods, run side by side by hand, showe
 | without any bridge or d_cosim | 2,096 | 120 s |
 
 The input bridges cost about two time points in five: each crossing of 0.55 V by one of the logic's 31 inputs posts a digital event 10 ps later, and the analog step is cut to meet it. The logic drives nothing in the analog core, so a trial (branch `replay`, not merged) recorded the 31 inputs and replayed them on `rtl/gavra_correct.sv` in Icarus afterwards, with the bridges' threshold and delays. On the 20-period deck it gave the same 11 codes as the co-simulation in 2,096 time points. All six whole runs of the trial, by `signoff sim signoff/gavra.toml adc10 adc2p5`, then stopped on "timestep too small" at vrefp: three in the first 2.6 ns (both rates at ff_hot, 10 MS/s at ss_cold), as the start-up trials above did, and three later, at 2.0 us (2.5 MS/s, ss_cold and tt) and 3.2 us (10 MS/s, tt). The bridges' events had kept the step small at those instants. A start that does not depend on them is the next step for the budget; it was not reached in this session.
+
+## Sixth trial: the logic replayed, with the converter's step control mended
+
+The budget is now 200 core-minutes of simulation for a CI pass. A second attempt at the replay (branch `conv`) took the bridges and d_cosim out of the converter run, loaded each decision line with the logic's input pin and wire, started every comparator's output latch decided by `.ic`, drove the phases from repeating PWL sources and set trtol = 1 (converter time-step note on that branch). The tt run at 10 MS/s then ran through, 17 min for the converter part with the machine shared.
+
+It was merged with the mended common-mode loop (branch `cm`) and the amp without its loop probe (branch `ampprobe`) as commit c44a1bd, kept on branch `merge-wip`, and `.ci/run` was run on a clean clone of it with an empty HOME. All six whole-converter runs finished (SNDR 49.47 to 50.58 dB at 10 MS/s and 49.42 to 50.81 dB at 2.5 MS/s, aperture delay -0.95 to -1.54 ns), but the pass failed on two items that had passed before:
+
+- mdac_gain, tt sample 15, stopped on "timestep too small" at vrefp at 198.6 ns, so `mdac_gain_error` had no value. The bench still drives its phases from pulse sources with trtol left at 7, the case that the converter's step-control finding describes.
+- The `flash3_preamp_min` fault's model_mc run at ss_cold, sample 3, stopped in the characterisation's amp_loop deck ("no value for fc_m2"), so the fault was not shown to fail its row. Its cause was not found in this session.
+
+The pass summed 268.2 core-minutes, but up to five further whole-converter runs of the branches shared the eight cores during it, so that figure does not measure the merged benches. None of this is on the main line yet, and `ci_budget` stays in `signoff/pending`.
