@@ -145,3 +145,12 @@ Levers tried on the way, each measured on copies of the decks cut short:
 | latches started by `.ic` | cures the stop in the first nanoseconds |
 | repeating PWL phases | cost not measured on its own; cures the step that spanned a whole edge |
 | trtol 3, 2, 1 | 2,934, 3,252 and 4,321 time points for the first 20 periods at tt, 10 MS/s; only trtol 1 finished every run |
+
+## Seventh trial: the merged work in CI
+
+The budget is now 200 core-minutes of simulation for a CI pass. The sixth cut was merged with the mended common-mode loop (branch `cm`) and the amp without its loop probe (branch `ampprobe`) as commit c44a1bd, kept on branch `merge-wip`, and `.ci/run` was run on a clean clone of it with an empty HOME. All six whole-converter runs finished (SNDR 49.47 to 50.58 dB at 10 MS/s and 49.42 to 50.81 dB at 2.5 MS/s, aperture delay -0.95 to -1.54 ns), but the pass failed on two items that had passed before:
+
+- mdac_gain, tt sample 15, stopped on "timestep too small" at vrefp at 198.6 ns, so `mdac_gain_error` had no value. The bench still drives its phases from pulse sources with trtol left at 7, the case that the converter's step-control finding describes.
+- The `flash3_preamp_min` fault's model_mc run at ss_cold, sample 3, stopped in the characterisation's amp_loop deck ("no value for fc_m2"), so the fault was not shown to fail its row. Its cause was not found in this session.
+
+The pass summed 268.2 core-minutes, but up to five further whole-converter runs of the branches shared the eight cores during it, so that figure does not measure the merged benches. None of this is on the main line yet, and `ci_budget` stays in `signoff/pending`.
