@@ -1,6 +1,5 @@
 * Gavra bench supplies, references and phase timing
-* The including deck sets fs. The phase sources are in tb/phases.spice, or in the
-* converter bench itself.
+* The including deck sets fs. The phase sources are in tb/phases.spice.
 
 * operating point
 * Give the floating summing nodes and latches a DC path: without it the operating
