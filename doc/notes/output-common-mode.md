@@ -83,6 +83,6 @@ All runs below are on commit 65d01d6 with the extracted amp, one corner each (`s
 | mdac_gain, tt, 20 samples | gain_error_pct, mean and 3 sigma | -0.379 to +0.231 | -0.307 to +0.236 |
 | ratio_match, tt, 30 samples | tail and range ratio errors, mean and 3 sigma | -0.22 to +0.29, -1.99 to +3.56 | the same |
 
-The amp bench's operating point still reads +10.9 to +15.5 mV (lp = 0) and +6.6 to +7.9 mV (lp = 1), because its bench-only DC paths across the sense capacitors take the replica's voltage on icmfb as the nominal. At DC the loop's nominal now equals cmfb, so those paths no longer describe where the clocked loop settles, which the clocked figures above show. The gain and phase figures do not depend on it.
+On commit 65d01d6 the amp bench's operating point still read +10.9 to +15.5 mV (lp = 0) and +6.6 to +7.9 mV (lp = 1), because its bench-only DC paths across the sense capacitors took the replica's voltage on icmfb as the nominal. At DC the loop's nominal equals cmfb, so those paths no longer described where the clocked loop settles. The paths now take the cmfb cell's own nominal, node `nom`, in the amp bench, the noise bench, the open-loop bench and the characterisation's amp_loop deck. `signoff sim signoff/gavra.toml amp --corner tt` on commit ce0ee06 then read `vocm_op_mv` +0.26 to +0.27 mV (lp = 0) and +0.15 mV (lp = 1), next to the clocked +0.46 to +0.48 and +0.27 mV of the same run; the smallest `cm_pm_deg` moved from 75.64 to 80.17 deg, gain and differential phase margin by under 0.1 dB and 0.2 deg.
 
 The largest error at ss_cold, +12.6 mV, falls at the start of the 10 MS/s record. The benches start cmfb, and with it the filter, at the tt nominal of 0.908 V through `.ic`, while the mean control voltage at ss_cold is about 0.937 V. With rhigh at its worst case and -40 C the filter takes about 0.85 us there, so a 30-sample copy of the ss_cold deck read +8.7 to +11.5 mV at the first seven FLASH3 decisions and -4.9 to +4.0 mV after them. A start-up from the right voltage, or a shorter filter, would remove it. The second costs averaging at 2.5 MS/s, where the filter spans about one period.
