@@ -53,7 +53,7 @@ The trtol 3 stops are those of `signoff sim signoff/gavra.toml adc10 --corner tt
 
 The decision lines carry the logic's input loads (16.2 fF, and 20.6 fF on the clock), which is the bench's model of the next stage, not a fix.
 
-The block benches kept the pulse phases in `tb/phases.spice` at first, and the missing breakpoint reached them: in the CI pass of the merged work (commit c44a1bd), sample 15 of mdac_gain at tt stopped on "timestep too small" at vrefp at 198.6 ns, with reltol 5e-4 and trtol 7. `tb/phases.spice` now holds the repeating PWL phases, the converter bench includes it, and mdac_gain starts its latches by `.ic` and runs with trtol = 1. On commit ce0ee06, `signoff sim signoff/gavra.toml mdac_gain --corner tt` ran all 20 samples through (gain error -0.195 to +0.231 %, 3 sigma 0.290 %) in 23.6 core-minutes with other runs on the machine, against 22.0 for the 20 runs of the failed CI pass; comp_offset, on the same phases, ran its 30 samples through at tt.
+The block benches kept the pulse phases in `tb/phases.spice` at first, and the missing breakpoint reached them: in the CI pass of the merged work (commit c44a1bd), sample 15 of mdac_gain at tt stopped on "timestep too small" at vrefp at 198.6 ns, with reltol 5e-4 and trtol 7. `tb/phases.spice` now holds the repeating PWL phases, the converter bench includes it, and mdac_gain starts its latches by `.ic` and runs with trtol = 1. On commit ce0ee06, `signoff sim signoff/gavra.toml mdac_gain --corner tt` ran all 20 samples through (gain error -0.195 to +0.231 % over the samples, mean and 3 sigma -0.262 to +0.290 %) in 23.6 core-minutes with other runs on the machine, against 22.0 for the 20 runs of the failed CI pass; comp_offset, on the same phases, ran its 30 samples through at tt.
 
 ## Checks
 
