@@ -216,10 +216,14 @@ foreach range 0 1
   let invalid = 0
   let at = starts[$range] + period - lag
   while at < stops[$range]
+    * each reading is removed before it is measured again, so that a failed
+    * measure leaves no value of the cycle before
+    unlet vocm_now
     meas tran vocm_now find vocm at=$&at
     let settled = vocm_low_final*(1 - which) + vocm_high_final*which
     let bad = abs(vocm_now - settled) gt 5e-3
     foreach current tail stage2 casc cmfb amp_tail amp_load_p amp_load_n amp_sink_p amp_sink_n
+      unlet now
       meas tran now find i(vm_$current) at=$&at
       let settled = low_final_$current*(1 - which) + high_final_$current*which
       let bad = bad or (abs(now/settled - 1) gt 0.01)
