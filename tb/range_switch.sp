@@ -31,7 +31,7 @@ Cvcm vcm 0 1n
 * phases at 10 MS/s, then 2.5 MS/s from t_low, then 10 MS/s again from t_high
 * Each rate has its own pulse source, delayed to its first cycle boundary, and the
 * bench switches between them one edge after a boundary, where both stand at the
-* same level. Every phase starts high, as in tb/sources.spice.
+* same level. Every phase starts high, as in tb/phases.spice.
 Vq1_first q1_first 0 pulse({vdd} 0 {edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
 Vq1_low q1_low 0 pulse({vdd} 0 {t_low + edge + width_low} {edge} {edge} {period_low - width_low - 2*edge} {period_low})
 Vq1_back q1_back 0 pulse({vdd} 0 {t_high + edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
