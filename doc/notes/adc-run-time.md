@@ -154,3 +154,5 @@ The budget is now 200 core-minutes of simulation for a CI pass. The sixth cut wa
 - The `flash3_preamp_min` fault's model_mc run at ss_cold, sample 3, stopped in the characterisation's amp_loop deck ("no value for fc_m2"), so the fault was not shown to fail its row. Its cause was not found in this session.
 
 The pass summed 268.2 core-minutes, but up to five further whole-converter runs of the branches shared the eight cores during it, so that figure does not measure the merged benches. None of this is on the main line yet, and `ci_budget` stays in `signoff/pending`.
+
+Both failures are mended in the benches, not in the tolerances. mdac_gain and comp_offset now take the converter's repeating PWL phases from `tb/phases.spice`, and mdac_gain starts its latches by `.ic` and runs with trtol = 1 (converter time step note). The amp_loop deck had printed fc_m2: its log reads "resultNote: Starting dynamic gmin stepping" and then " fc_m2 2.97616E+07" on the next line. ngspice's standard output and standard error went into one file, and the note on standard error landed inside the result line at a flush of the standard output's buffer, so the line no longer began with its tag. The shared runner (`tb/ngspice_run.py`) now writes the two streams to separate files, searches both for the lines that void a run and returns only the standard output; a test writes a note to standard error and finds it kept out of the results.
