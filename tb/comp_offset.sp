@@ -3,6 +3,12 @@ Comparator offset at the outermost tap pairs
 .include $ROOT/tb/sources.spice
 .include $ROOT/tb/phases.spice
 
+* operating point
+* 1 Tohm from every node gives the floating summing nodes and latches a DC path.
+* The converter bench runs without it (converter bench rshunt note); this bench
+* has not been run without it.
+.option rshunt=1e12
+
 * looser absolute tolerances, as in the amp bench
 * Without them one mismatch sample at ff_hot stopped on "timestep too small" at
 * vrefp, just after FLASH2's decision.

@@ -6,6 +6,12 @@ MDAC1 interstage gain with its next stage
 .include $ROOT/tb/sources.spice
 .include $ROOT/tb/phases.spice
 
+* operating point
+* 1 Tohm from every node gives the floating summing nodes and latches a DC path.
+* The converter bench runs without it (converter bench rshunt note); this bench
+* has not been run without it.
+.option rshunt=1e12
+
 * two inputs in the region where four comparators fire
 .param level_a=0.05 level_b=0.20 cycles_each=4
 .param t_switch={cycles_each*period}

@@ -4,6 +4,9 @@ Bias and amplifier currents after a range change
 * the settling errors within 0.002% and the range ratios within 0.006% of reltol
 * 1e-4 at tt, in half the time (converter run-time note)
 .option klu reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* trtol = 1 keeps the step short at the phase edges, as in the converter bench
+* (converter time step note)
+.option trtol=1
 .param vctl_nom=0.908
 
 * range changes, each on a cycle boundary of both clock rates
@@ -29,32 +32,46 @@ Rvcm vcm_source vcm 20
 Cvcm vcm 0 1n
 
 * phases at 10 MS/s, then 2.5 MS/s from t_low, then 10 MS/s again from t_high
-* Each rate has its own pulse source, delayed to its first cycle boundary, and the
+* Each rate has its own source, delayed to its first cycle boundary, and the
 * bench switches between them one edge after a boundary, where both stand at the
-* same level. Every phase starts high, as in tb/phases.spice.
-Vq1_first q1_first 0 pulse({vdd} 0 {edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
-Vq1_low q1_low 0 pulse({vdd} 0 {t_low + edge + width_low} {edge} {edge} {period_low - width_low - 2*edge} {period_low})
-Vq1_back q1_back 0 pulse({vdd} 0 {t_high + edge + width_high} {edge} {edge} {period_high - width_high - 2*edge} {period_high})
+* same level. Every phase starts high, as in tb/phases.spice. The sources are
+* repeating PWL sources, as in tb/phases.spice: with pulse sources and trtol 7
+* the run stopped on "timestep too small" at vrefp at the crossings sf_cold_hi
+* (150 ns, a rising edge of q2) and ff_cold_hi (2.2 us), the failure of the
+* converter time step note.
+Vq1_first q1_first 0 pwl(0 {vdd} {edge} {vdd} {edge + width_high} {vdd} {2*edge + width_high} 0
++ {period_high} 0 {period_high + edge} {vdd} r={edge})
+Vq1_low q1_low 0 pwl(0 {vdd} {edge} {vdd} {edge + width_low} {vdd} {2*edge + width_low} 0
++ {period_low} 0 {period_low + edge} {vdd} r={edge} td={t_low})
+Vq1_back q1_back 0 pwl(0 {vdd} {edge} {vdd} {edge + width_high} {vdd} {2*edge + width_high} 0
++ {period_high} 0 {period_high + edge} {vdd} r={edge} td={t_high})
 Bq1 q1_source 0 v = time < {t_low + edge} ? v(q1_first) : (time < {t_high + edge} ? v(q1_low) : v(q1_back))
 Rq1 q1_source q1 50
 
-Vq2_first q2_first q2_start pulse(0 {vdd} {period_high/2} {edge} {edge} {width_high} {period_high})
-Vq2_start q2_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
-Vq2_low q2_low 0 pulse(0 {vdd} {t_low + period_low/2} {edge} {edge} {width_low} {period_low})
-Vq2_back q2_back 0 pulse(0 {vdd} {t_high + period_high/2} {edge} {edge} {width_high} {period_high})
+Vq2_first q2_first 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0 {period_high/2} 0 {period_high/2 + edge} {vdd}
++ {period_high/2 + edge + width_high} {vdd} {period_high/2 + 2*edge + width_high} 0 {period_high + 2*edge} 0 r={2*edge})
+Vq2_low q2_low 0 pwl(0 0 {period_low/2} 0 {period_low/2 + edge} {vdd}
++ {period_low/2 + edge + width_low} {vdd} {period_low/2 + 2*edge + width_low} 0 {period_low} 0 r=0 td={t_low})
+Vq2_back q2_back 0 pwl(0 0 {period_high/2} 0 {period_high/2 + edge} {vdd}
++ {period_high/2 + edge + width_high} {vdd} {period_high/2 + 2*edge + width_high} 0 {period_high} 0 r=0 td={t_high})
 Bq2 q2_source 0 v = time < {t_low + edge} ? v(q2_first) : (time < {t_high + edge} ? v(q2_low) : v(q2_back))
 Rq2 q2_source q2 50
 
-Vq1e_first q1e_first 0 pulse({vdd} 0 {edge + width_high - early} {edge} {edge} {period_high - width_high + early - 2*edge} {period_high})
-Vq1e_low q1e_low 0 pulse({vdd} 0 {t_low + edge + width_low - early} {edge} {edge} {period_low - width_low + early - 2*edge} {period_low})
-Vq1e_back q1e_back 0 pulse({vdd} 0 {t_high + edge + width_high - early} {edge} {edge} {period_high - width_high + early - 2*edge} {period_high})
+Vq1e_first q1e_first 0 pwl(0 {vdd} {edge} {vdd} {edge + width_high - early} {vdd} {2*edge + width_high - early} 0
++ {period_high} 0 {period_high + edge} {vdd} r={edge})
+Vq1e_low q1e_low 0 pwl(0 {vdd} {edge} {vdd} {edge + width_low - early} {vdd} {2*edge + width_low - early} 0
++ {period_low} 0 {period_low + edge} {vdd} r={edge} td={t_low})
+Vq1e_back q1e_back 0 pwl(0 {vdd} {edge} {vdd} {edge + width_high - early} {vdd} {2*edge + width_high - early} 0
++ {period_high} 0 {period_high + edge} {vdd} r={edge} td={t_high})
 Bq1e q1e_source 0 v = time < {t_low + edge} ? v(q1e_first) : (time < {t_high + edge} ? v(q1e_low) : v(q1e_back))
 Rq1e q1e_source q1e 50
 
-Vq2e_first q2e_first q2e_start pulse(0 {vdd} {period_high/2} {edge} {edge} {width_high - early} {period_high})
-Vq2e_start q2e_start 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
-Vq2e_low q2e_low 0 pulse(0 {vdd} {t_low + period_low/2} {edge} {edge} {width_low - early} {period_low})
-Vq2e_back q2e_back 0 pulse(0 {vdd} {t_high + period_high/2} {edge} {edge} {width_high - early} {period_high})
+Vq2e_first q2e_first 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0 {period_high/2} 0 {period_high/2 + edge} {vdd}
++ {period_high/2 + edge + width_high - early} {vdd} {period_high/2 + 2*edge + width_high - early} 0 {period_high + 2*edge} 0 r={2*edge})
+Vq2e_low q2e_low 0 pwl(0 0 {period_low/2} 0 {period_low/2 + edge} {vdd}
++ {period_low/2 + edge + width_low - early} {vdd} {period_low/2 + 2*edge + width_low - early} 0 {period_low} 0 r=0 td={t_low})
+Vq2e_back q2e_back 0 pwl(0 0 {period_high/2} 0 {period_high/2 + edge} {vdd}
++ {period_high/2 + edge + width_high - early} {vdd} {period_high/2 + 2*edge + width_high - early} 0 {period_high} 0 r=0 td={t_high})
 Bq2e q2e_source 0 v = time < {t_low + edge} ? v(q2e_first) : (time < {t_high + edge} ? v(q2e_low) : v(q2e_back))
 Rq2e q2e_source q2e 50
 

@@ -1,10 +1,9 @@
 * Gavra bench supplies, references and phase timing
 * The including deck sets fs. The phase sources are in tb/phases.spice.
 
-* operating point
-* Give the floating summing nodes and latches a DC path: without it the operating
-* point does not converge. 1 Tohm moves a held node by less than 1 uV a cycle.
-.option rshunt=1e12
+* no rshunt here: the converter bench finds its operating point without one at
+* every corner, and the block benches that keep it set it themselves (converter
+* bench rshunt note)
 
 .param period={1/fs}
 .param edge=0.5n gap=2n early=1.5n

@@ -3,6 +3,13 @@ Comparator thresholds of the three flashes from one slow ramp
 .include $ROOT/tb/sources.spice
 .include $ROOT/tb/phases.spice
 
+* operating point
+* 1 Tohm from every node gives the floating summing nodes and latches a DC path.
+* The converter bench runs without it (converter bench rshunt note). This ramp
+* ran without it too in that note's three 10 MS/s runs, but not with mismatch
+* drawn (model_mc), so it keeps it.
+.option rshunt=1e12
+
 * step control as loose as the whole-converter bench's
 * With chgtol 1e-13, or with the default maximum order, the run stopped on
 * "timestep too small" at node vrefp at the first decisions. With chgtol 1e-16
