@@ -211,6 +211,10 @@ KEY_ROWS = (
     ("range_switch", "Bias currents 2 us after a range change, error", "%"),
     ("range_ratio", "Low-range bias current against a quarter of the high range, error", "%"),
     ("bias_startup", "Bias start-up after the supply ramp", "us"),
+    ("vocm_flash3", "Output common mode at every FLASH3 decision, 10 MS/s, from VCM", "mV"),
+    ("vocm_flash3_2p5", "Output common mode at every FLASH3 decision, 2.5 MS/s, from VCM", "mV"),
+    ("vocm_flash3_switch", "Output common mode at FLASH3's decision 2 us after a range change, from VCM", "mV"),
+    ("vocm_flash3_amp", "Output common mode at FLASH3's phase, amp bench operating point, from VCM", "mV"),
 )
 MODEL_ROWS = (
     ("model_agreement", "Model SNDR against transistor SNDR, 10 MS/s", "dB"),
@@ -508,8 +512,9 @@ def range_switch(spec):
         log = spec / "range_switch" / corner / "run.log"
         settle = max(log_values(log, "settle_error_pct"))
         vocm = max(log_values(log, "vocm_2us_mv"), key=abs)
+        flash3 = max(log_values(log, "vocm_flash3_mv"), key=abs)
         invalid = max(log_values(log, "invalid_conversions"))
-        rows.append(f"| {corner} | {settle:.3f} | {vocm:+.1f} | {invalid:.0f} |")
+        rows.append(f"| {corner} | {settle:.3f} | {vocm:+.1f} | {flash3:+.1f} | {invalid:.0f} |")
     return rows
 
 
@@ -678,8 +683,8 @@ These figures come from `make noise`, which runs tb/noise.sp as `signoff sim tb/
 
 The range_switch bench toggles `lp` and the clock rate together, both ways, with the extracted amp. A conversion counts as invalid until the output common mode is within 5 mV of its settled value and every current within 1% of its final value.
 
-| Corner | Worst bias current error 2 us after the change (%) | Output common mode 2 us after the change, from VCM (mV) | Invalid conversions after the change |
-|---|---|---|---|
+| Corner | Worst bias current error 2 us after the change (%) | Output common mode 2 us after the change, end of MDAC1's amplify phase, from VCM (mV) | The same at FLASH3's decision (mV) | Invalid conversions after the change |
+|---|---|---|---|---|
 """ + "\n".join(range_rows) + """
 
 ## Input beyond full scale

@@ -60,7 +60,8 @@ class Complete(CaseTree):
         self.assertIn(f"commit {commit}", text)
         self.assertIn("tt_sample_2, 47.60 dB", text)
         self.assertIn("| 10 MS/s | 1.016 MHz, bin 13 | 49.53 dB", text)
-        self.assertIn("| ff_hot | 0.150 | -55.0 | 9 |", text)
+        self.assertIn("| ff_hot | 0.150 | -55.0 | -7.0 | 9 |", text)
+        self.assertIn("| Output common mode at every FLASH3 decision, 10 MS/s, from VCM | -11.3 | -8.7 | 11.6 | -15 to 15 mV |", text)
         self.assertIn("| Aperture delay, 10 MS/s, 1.016 MHz | -1.51 | -1.23 | -1.08 | -4 to 2 ns", text)
         self.assertIn("| Total, referred to the input | 146.5 uV rms, 0.0156 LSB |", text)
         for name in ("spectrum_10.png", "spectrum_2p5.png", "linearity.png", "sweeps.png"):
@@ -122,6 +123,14 @@ class MissingInput(CaseTree):
         log = build / "signoff/gavra/spec/range_switch/ss_cold/run.log"
         log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "invalid" not in line))
         with self.assertRaisesRegex(datasheet.InputError, "invalid_conversions"):
+            datasheet.range_switch(build / "signoff/gavra/spec")
+
+    def test_missing_flash3_common_mode(self):
+        print("range_switch log without vocm_flash3_mv")
+        build, _, _ = self.copy()
+        log = build / "signoff/gavra/spec/range_switch/tt/run.log"
+        log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "vocm_flash3" not in line))
+        with self.assertRaisesRegex(datasheet.InputError, "vocm_flash3_mv"):
             datasheet.range_switch(build / "signoff/gavra/spec")
 
     def test_missing_aperture_delay(self):

@@ -28,9 +28,13 @@ VALUES = {
     "range_switch": [("tt", 0.08), ("ss_cold", 0.05), ("ff_hot", 0.15)],
     "range_ratio": [("tt", 0.05), ("ff_hot", 0.11)],
     "bias_startup": [("tt tramp=1e-06", 0.2), ("ss_cold tramp=1e-06", 0.33)],
+    "vocm_flash3": [("tt", -8.7), ("tt", 5.1), ("ss_cold", -7.6), ("ss_cold", 11.6), ("ff_hot", -11.3), ("ff_hot", 4.3)],
+    "vocm_flash3_2p5": [("tt", -5.6), ("tt", 6.1), ("ss_cold", -5.6), ("ss_cold", 5.9), ("ff_hot", -6.3), ("ff_hot", 8.0)],
+    "vocm_flash3_switch": [("tt", -6.0), ("tt", -3.9), ("ss_cold", -1.7), ("ff_hot", -7.0)],
+    "vocm_flash3_amp": [("tt lp=0", 0.26), ("tt lp=1", 0.15), ("ss_cold lp=0", 0.4)],
 }
 
-RANGE_LOG = {"tt": (0.08, -64.1, 8), "ss_cold": (0.05, -41.7, 8), "ff_hot": (0.15, -55.0, 9)}
+RANGE_LOG = {"tt": (0.08, -64.1, -6.0, 8), "ss_cold": (0.05, -41.7, -1.7, 8), "ff_hot": (0.15, -55.0, -7.0, 9)}
 SFDR = {"adc10": {"tt": 58.8, "ss_cold": 57.0, "ff_hot": 59.5}, "adc2p5": {"tt": 60.1, "ss_cold": 58.2, "ff_hot": 61.0}}
 DELAY = {"adc10": {"tt": -1.23, "ss_cold": -1.51, "ff_hot": -1.08}, "adc2p5": {"tt": -1.25, "ss_cold": -1.49, "ff_hot": -1.1}}
 CURRENTS = {"adc10": (-1.41188e-3, -6.726764e-7, -3.771572e-4, 3.769315e-4, 1.570884e-7),
@@ -110,11 +114,12 @@ def build(target):
         folder = spec / "amp" / f"tt_lp_{lp}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"amp_power_mw = {first}\namp_power_mw = {second}\n")
-    for corner, (settle, vocm, invalid) in RANGE_LOG.items():
+    for corner, (settle, vocm, flash3, invalid) in RANGE_LOG.items():
         folder = spec / "range_switch" / corner
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"settle_error_pct = 0\nsettle_error_pct = {settle}\n"
                                         f"vocm_2us_mv = -1.0\nvocm_2us_mv = {vocm}\n"
+                                        f"vocm_flash3_mv = 1.0\nvocm_flash3_mv = {flash3}\n"
                                         f"invalid_conversions = {invalid}\ninvalid_conversions = {invalid - 1}\n")
 
     # model mismatch runs; the worst carries moved FLASH1 thresholds
