@@ -42,3 +42,7 @@ Results with the extracted amp, `signoff sim signoff/gavra.toml range_switch --c
 The count is set by the output common mode in every case. At tt it stands 166 mV below its settled value at the first conversion after the change to the low range and 276 mV above it after the change back (226 mV and 301 mV at ff_hot), and its error falls to about a third each cycle. The bias outputs are 4.2 to 8.4 % off in the first conversion after the change back to the high range and within 2.1 % in the second, and the amplifier's own currents follow them. After the change to the low range only the first conversion shows a current more than 1 % off (the tail and loads at ss_cold, 1.15 %, and the sink on `outn` at ff_hot, 1.13 %).
 
 One run takes 6.2 minutes of one core at tt, 7.0 at ss_cold and 6.7 at ff_hot (timed with the machine shared by other runs), so the three corners of a CI pass take about 20 core-minutes.
+
+## Phases and step control
+
+Each rate's phases were pulse sources, and the bench ran with trtol 7. At the crossings (`make crossings` on commit 5f7be6c) the run stopped on "timestep too small" at vrefp at sf_cold_hi, 150.3 ns in, on a rising edge of q2, and at ff_cold_hi at 2.2 us: the failure of the converter time step note, a step spanning an edge whose end had no breakpoint. The twelve pulse sources are now repeating PWL sources with the same corners, the delayed ones with `td`, and the bench holds trtol at 1, as the converter bench does. A deck with both sets of sources and 1 kohm loads gave the same four phases within 4 pV over the whole 11.2 us. On the new deck, `signoff sim tb/crossing/crossings.toml range_switch` ran at all seven crossings, and `signoff sim signoff/gavra.toml range_switch --corner tt` read `settle_error_pct` 0.018 % at worst, `vocm_flash3_mv` -6.0 and -3.9 mV and `invalid_conversions` 4 and 4, against 0.019 %, -6.3 and -4.3 mV and 4 and 5 with the pulse sources on commit 470d349.
