@@ -45,4 +45,4 @@ One run takes 6.2 minutes of one core at tt, 7.0 at ss_cold and 6.7 at ff_hot (t
 
 ## Phases and step control
 
-Each rate's phases were pulse sources, and the bench ran with trtol 7. At the crossings (`make crossings` on commit 5f7be6c) the run stopped on "timestep too small" at vrefp at sf_cold_hi, 150.3 ns in, on a rising edge of q2, and at ff_cold_hi at 2.2 us: the failure of the converter time step note, a step spanning an edge whose end had no breakpoint. The twelve pulse sources are now repeating PWL sources with the same corners, the delayed ones with `td`, and the bench holds trtol at 1, as the converter bench does. A deck with both sets of sources and 1 kohm loads gave the same four phases within 4 pV over the whole 11.2 us. On the new deck, `signoff sim tb/crossing/crossings.toml range_switch` ran at all seven crossings, and `signoff sim signoff/gavra.toml range_switch --corner tt` read `settle_error_pct` 0.018 % at worst, `vocm_flash3_mv` -6.0 and -3.9 mV and `invalid_conversions` 4 and 4, against 0.019 %, -6.3 and -4.3 mV and 4 and 5 with the pulse sources on commit 470d349.
+Each rate's phases were pulse sources, and the bench ran with trtol 7. At the crossings (`make crossings` on commit 5f7be6c) the run stopped on "timestep too small" at vrefp at sf_cold_hi, 150.3 ns in, on a rising edge of q2, and at ff_cold_hi at 2.2 us: the failure of the converter time step note, a step spanning an edge whose end had no breakpoint. The twelve pulse sources are now repeating PWL sources with the same corners, the delayed ones with `td`, and the bench holds trtol at 1, as the converter bench does. A deck with both sets of sources and 1 kohm loads gave the same four phases within 4 pV over the whole 11.2 us. On the new deck, `signoff sim tb/crossing/crossings.toml range_switch` ran at all seven crossings, and `signoff sim signoff/gavra.toml range_switch --corner tt` (range_switch deck of commit a79c0a9) read `settle_error_pct` 0.018 % at worst, `vocm_flash3_mv` -6.0 and -3.9 mV and `invalid_conversions` 4 and 4, against 0.019 %, -6.3 and -4.3 mV and 4 and 5 with the pulse sources on commit 470d349.
