@@ -20,28 +20,32 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-Every figure below comes from the CI run of commit c173601 (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
+Every figure below comes from the CI run of commit 06b3984 (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
-| sndr_10_typ (tt) | at least 45 dB | 50.55 dB (SFDR 61.2 dB) | extracted amp | yes |
-| sndr_10 | at least 43 dB | 49.43 dB at ss_cold (49.69 at ff_hot) | extracted amp | yes |
-| sndr_2p5 | at least 43 dB | 49.24 dB at ss_cold (50.72 at tt, 50.12 at ff_hot) | extracted amp | yes |
-| power_10 (tt) | at most 10 mW | 5.35 mW | extracted amp | yes |
-| power_2p5 (tt) | at most 3.5 mW | 2.37 mW | extracted amp | yes |
-| amp_gain | at least 66 dB | 94.69 dB at ff_hot, lp = 0 | extracted amp | yes |
-| amp_pm | at least 55 deg | 72.90 deg at ff_hot, lp = 1 | extracted amp | yes |
-| amp_cm_pm | at least 45 deg | 76.52 deg at ss_cold, lp = 1 | extracted amp | yes |
-| mdac_gain_error | within ±0.6 % | -0.379 % to +0.231 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
+| sndr_10_typ (tt) | at least 45 dB | 50.53 dB (SFDR 60.8 dB) | extracted amp | yes |
+| sndr_10 | at least 43 dB | 49.47 dB at ss_cold (49.55 at ff_hot) | extracted amp | yes |
+| sndr_2p5 | at least 43 dB | 49.42 dB at ss_cold (50.81 at tt, 50.74 at ff_hot) | extracted amp | yes |
+| power_10 (tt) | at most 10 mW | 5.40 mW | extracted amp | yes |
+| power_2p5 (tt) | at most 3.5 mW | 2.38 mW | extracted amp | yes |
+| amp_gain | at least 66 dB | 94.55 dB at ff_hot, lp = 0 | extracted amp | yes |
+| amp_pm | at least 55 deg | 72.71 deg at ff_hot, lp = 1 | extracted amp | yes |
+| amp_cm_pm | at least 45 deg | 79.83 deg at ss_cold, lp = 1 | extracted amp | yes |
+| mdac_gain_error | within ±0.6 % | -0.262 % to +0.290 % (mean and 3 sigma of 20 samples, tt) | extracted amp, schematic capacitors | yes |
 | comp_offset (FLASH2, bare comparator) | at most 15 mV | 9.77 mV (sigma of 30 samples, tt) | schematic | yes |
 | comp_offset_flash1 (project row) | at most 15 mV | 9.58 mV (sigma of 30 samples, tt) | schematic | yes |
 | comp_offset_preamp (project row, FLASH3) | at most 15 mV | 4.76 mV (sigma of 30 samples, tt) | schematic | yes |
-| range_switch | at most 1 % | 0.261 % at ss_cold | extracted amp | yes |
-| range_ratio (project row) | at most 5 % | 0.102 % at ff_hot | extracted amp | yes |
+| range_switch | at most 1 % | 0.018 % at tt | extracted amp | yes |
+| range_ratio (project row) | at most 5 % | 0.119 % at ff_hot | extracted amp | yes |
 | bias_startup | at most 10 us | 0.33 us at ss_cold | schematic | yes |
-| tail_ratio_match (project row) | within ±5 % | -0.22 % to +0.29 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
-| range_ratio_match (project row) | within ±5 % | -1.99 % to +3.56 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
-| model_agreement | at most 1.5 dB | 0.763 dB at tt (0.064 at ss_cold, 0.506 at ff_hot); the goal of 0.5 dB is missed at tt | model against extracted amp | yes |
+| tail_ratio_match (project row) | within ±5 % | -0.26 % to +0.34 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
+| range_ratio_match (project row) | within ±5 % | -2.42 % to +3.93 % (mean and 3 sigma of 30 samples, tt) | extracted amp | yes |
+| vocm_flash3 (project row) | within ±15 mV | -11.25 mV (ff_hot) to +11.33 mV (ss_cold), over every FLASH3 decision of the 10 MS/s records | extracted amp | yes |
+| vocm_flash3_2p5 (project row) | within ±15 mV | -6.29 to +7.97 mV (both at ff_hot), every FLASH3 decision at 2.5 MS/s | extracted amp | yes |
+| vocm_flash3_switch (project row) | within ±15 mV | -6.81 mV at ff_hot, at FLASH3's decision 2 us after each range change | extracted amp | yes |
+| vocm_flash3_amp (project row) | within ±15 mV | +0.04 to +0.46 mV, amp bench operating point, both ranges | extracted amp | yes |
+| model_agreement | at most 1.5 dB | 0.752 dB at tt (0.097 at ss_cold, 0.643 at ff_hot); the goal of 0.5 dB is missed at tt and ff_hot | model against extracted amp | yes |
 | model_sndr_4096 (stretch) | at least 47 dB | 49.37 dB (ss_cold, 3 mismatch draws at each of ss_cold and ff_hot) | model | yes |
 | model_sfdr_4096 (stretch) | at least 60 dB | 66.42 dB (ff_hot) | model | yes |
 | model_dnl (project row) | at most 0.5 LSB | 0.047 LSB (ss_cold), no missing code | model, 65,536 points | yes |
@@ -49,21 +53,21 @@ Every figure below comes from the CI run of commit c173601 (`.ci/run` on a clean
 | logic_reset | 0 unknown bits | 0 | RTL, Icarus | yes |
 | logic_slack | at least 0 ns | 0.121 ns (hold, fast); setup 36.98 ns (slow) | routed netlist, OpenSTA in the stock flow | yes |
 | logic_routing | 0 violations | 0 | routed layout | yes |
-| amp_open_loop_gain (`signoff/amp.toml`) | at least 66 dB | 94.77 dB at ff_hot | extracted amp | yes |
+| amp_open_loop_gain (`signoff/amp.toml`) | at least 66 dB | 94.76 dB at ff_hot | extracted amp | yes |
 
 Every planted fault failed its row in that CI run: startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), flash3_preamp_min (model_dnl, up to 0.92 LSB, 5 of its 6 mismatch draws over 0.5 LSB, through the thresholds that the model takes from the slow ramp), logic_align (logic_bench, 9793 failures), and amp_layout_via (LVS of `signoff/amp.toml`).
 
-Every part of the specification is built, and every row is met. One item stands in `signoff/pending`: the simulation budget of a CI pass, met in one CI run and missed in the next (below, under Run time). The datasheet (`doc/datasheet.md`) is generated from this CI run.
+Every part of the 8-bit specification is built, and every row is met. Two items stand in `signoff/pending`: the simulation budget of a CI pass, which this run misses (below, under Run time), and the 10-bit version, which is not built yet. The datasheet (`doc/datasheet.md`) is generated from this CI run. Every converter run also prints its aperture delay: -0.95 to -1.54 ns at 10 MS/s and -0.99 to -1.50 ns at 2.5 MS/s (the input is sampled early), inside the spectrum check's window of -4 to +2 ns.
 
 ![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
 
 The spectrum above is the tt run at 10 MS/s of that CI run (extracted amp), 128 samples at bin 13.
 
-The output common mode of the extracted amp sits above VCM: 8.6 to 16.0 mV at lp = 0 and 3.4 to 7.4 mV at lp = 1 in the amp bench's operating point, and 7.0 to 16.6 mV at the first sample of the converter runs. It is a settled offset, not a settling error, and it follows the second stage's current, which the first-stage loop sets through the 12 u / 3 u tail array (matching note under `doc/notes/`). In the range_switch bench, with the input and both decisions held at mid-scale, the output common mode 2 us after a range change still reads -71 to +13 mV from VCM. That reading is what the invalid conversions below count, and it is not explained further yet.
+The output common mode is held at FLASH3's decisions, which have no redundancy behind them. The common-mode loop takes its nominal control voltage from the mean of its own control node, filtered over about four periods and buffered, so that the first-stage loop's own offset, which no replica sees, does not reach the output (output common-mode note under `doc/notes/`). In this run the error against VCM at every FLASH3 decision of the records lies within -11.3 to +11.3 mV at 10 MS/s and -6.3 to +8.0 mV at 2.5 MS/s. The largest positive value falls at the start of the ss_cold record, where the bench starts the loop at the tt control voltage. The amp bench's operating point reads +0.04 to +0.46 mV now that its bench-only sense paths take the loop's own nominal.
 
 ### Model
 
-The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) holds both MDACs with their per-unit capacitors, finite gain, one-pole settling and slew, the 29 thresholds and the on-chip reference span, and it runs `rtl/gavra_correct.sv` itself under Verilator. The adc10 bench is a command (`tb/converter.py`): it runs the transistor converter, characterises the blocks at the same corner (`tb/char/`), runs the model on the transistor run's stimulus and prints both SNDRs and their difference. Each parameter is printed in the run's log with its name, unit and corner. model_mc (`tb/model_mc.py`) repeats the characterisation with mismatch drawn and runs the model over 4096 points for its spectrum and over 65,536 points for code density.
+The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) holds both MDACs with their per-unit capacitors, finite gain, one-pole settling and slew, the 29 thresholds and the on-chip reference span, and it runs `rtl/gavra_correct.sv` itself under Verilator. The adc10 bench is a command (`tb/converter.py`): it runs the transistor converter, replays `rtl/gavra_correct.sv` in Icarus on the 31 recorded logic inputs (`tb/replay.py`), characterises the blocks at the same corner (`tb/char/`), runs the model on the transistor run's stimulus and prints both SNDRs and their difference. Each parameter is printed in the run's log with its name, unit and corner. model_mc (`tb/model_mc.py`) repeats the characterisation with mismatch drawn and runs the model over 4096 points for its spectrum and over 65,536 points for code density.
 
 ### Correction logic
 
@@ -82,7 +86,7 @@ The power comes from the flow's final report with every thermometer bit toggling
 
 ### Range change
 
-You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.27 % in 2 us, and the amplifier's own currents are within 1 % from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1 % of its final value, the first 8 (9 at ff_hot) conversions after a range change are invalid (range_switch in the CI run of commit c173601). Discard them.
+You change the range by driving `lp` and the clock rate together, at a cycle boundary. The range_switch bench does exactly that, from 10 to 2.5 MS/s and back, with the extracted amp. The bias currents settle within 0.27 % in 2 us, and the amplifier's own currents are within 1 % from the third conversion after the change. The output common mode takes longer, because the switched-capacitor loop corrects a little under half of its error each cycle. Counting a conversion as valid once the output common mode is within 5 mV of its settled value and every current within 1 % of its final value, the first 4 conversions after a range change are invalid at tt (3 to 5 over the corners and both directions, range_switch in the CI run of commit 06b3984). Discard them.
 
 ## Sign-off
 
@@ -134,9 +138,9 @@ The amp is the drawn block. `layout/amp.tcl` places its devices in five MOS rows
 
 | Figure | Value | Source and run |
 |---|---|---|
-| Area | 21386 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit c173601 |
+| Area | 21033 um2 | drawn layout, `signoff run signoff/amp.toml` (figure amp.area_um2) in the CI run of commit 06b3984 |
 | DRC, LVS | no violation, match | same run |
-| Open-loop gain, MDAC1 load, lp = 0 | 94.77 dB at ff_hot (101.8 dB at most, at the other corners) | extracted amp, same run, at least 66 dB |
+| Open-loop gain, MDAC1 load, lp = 0 | 94.76 dB at ff_hot | extracted amp, same run, at least 66 dB |
 
 The converter benches take the amp from `build/layout/amp_merged.spice`, which `make all` writes from `signoff extract`. Magic gives every finger its own device, and the merge joins the fingers that share their nets into one device with the summed width and junction areas. Every extracted capacitor is kept.
 
@@ -156,6 +160,7 @@ The others:
 | Command | What it does |
 |---|---|
 | `make adc2p5` | the whole converter at 2.5 MS/s at the typical corner |
+| `make adc10-cosim` | the tt run at 10 MS/s with the logic co-simulated in d_cosim, whose codes must equal the replay's on the same run, outside CI (`tb/records.toml`) |
 | `make model`, `make logic` | build the model, and the logic bench and reset test, under `build/` |
 | `make layout` | draws the amp with Magic into `build/layout/amp.gds` |
 | `make layout-png` | redraws `doc/amp_layout.png` from that GDS |
@@ -167,30 +172,30 @@ The others:
 
 ### Run time
 
-One whole-converter run takes one core. The budget of a CI pass is 200 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Two CI runs with the same benches gave:
+One whole-converter run takes one core. The budget of a CI pass is 200 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Three CI runs gave, the first two with the same benches:
 
-| Part | Runs | c173601 | b20df34 |
-|---|---|---|---|
-| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 | 72.0 |
-| adc2p5 (3 corners) | 3 | 61.6 | 67.6 |
-| mdac_gain (20 samples, tt) | 20 | 17.5 | 18.4 |
-| amp (3 corners, both ranges) | 6 | 17.2 | 18.6 |
-| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 | 18.1 |
-| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 | 17.8 |
-| comp_offset (30 samples, tt) | 30 | 8.4 | 10.8 |
-| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 | 9.0 |
-| range_switch (3 corners) | 3 | 6.0 | 8.4 |
-| ratio_match (30 samples, tt) | 30 | 1.6 | 1.8 |
-| flow (OpenROAD stock flow) | 1 | 1.4 | 1.5 |
-| startup and its startup_open fault | 12 | 1.2 | 1.3 |
-| logic and its logic_align fault | 2 | 0.0 | 0.0 |
-| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 | 0.9 |
-| **Total** | 156 | **219.5** | **246.1** |
-| `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min |
+| Part | Runs | c173601 | b20df34 | 06b3984 |
+|---|---|---|---|---|
+| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 | 72.0 | 76.3 |
+| adc2p5 (3 corners) | 3 | 61.6 | 67.6 | 71.3 |
+| mdac_gain (20 samples, tt) | 20 | 17.5 | 18.4 | 31.7 |
+| amp (3 corners, both ranges) | 6 | 17.2 | 18.6 | 20.6 |
+| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 | 18.1 | 19.1 |
+| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 | 17.8 | 22.7 |
+| comp_offset (30 samples, tt) | 30 | 8.4 | 10.8 | 10.9 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 | 9.0 | 9.4 |
+| range_switch (3 corners) | 3 | 6.0 | 8.4 | 13.0 |
+| ratio_match (30 samples, tt) | 30 | 1.6 | 1.8 | 1.9 |
+| flow (OpenROAD stock flow) | 1 | 1.4 | 1.5 | 1.6 |
+| startup and its startup_open fault | 12 | 1.2 | 1.3 | 1.4 |
+| logic and its logic_align fault | 2 | 0.0 | 0.0 | 0.0 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 | 0.9 | 0.8 |
+| **Total** | 156 | **219.5** | **246.1** | **280.6** |
+| `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min | 44.4 min |
 
-The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. Both runs are over the 200, so the budget stands in `signoff/pending`. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9.
+The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9. Every run is over the 200, so the budget stands in `signoff/pending`. The 10-bit version is not built, so it has no figure against its 60 minutes yet.
 
-The six whole-converter runs take 127 to 140 core-minutes on their own. Four cuts are recorded in the converter run-time note under `doc/notes/`; the last went into the block benches (looser step control in the transients of comp_offset, range_switch, mdac_gain, with its flash latches started on one side as in the amp bench, and the amp bench's clocked run, and in the characterisation's threshold ramp), and took the CI runs of 5ced23f and be0eeee from 325.3 and 301.1 core-minutes by the older count to the figures above. Every row holds; mdac_gain_error moved from -0.382 % / +0.238 % to -0.379 % / +0.231 %, one FLASH1 offset of 90 moved by one bisection step, and the converter's 768 codes are the same as before. A trial that replays the correction logic on the recorded decisions in place of the co-simulation cut the time points of a 20-period converter run by 41 % with the same codes, but all six whole runs then stopped on a time step too small at vrefp (note). `minutes` on adc10 is 55, a little over twice the 25.3 min of a tt run of the command, on adc2p5 47, and on model_mc 8, twice the 3.6 min of one sample.
+In 06b3984 the converter runs replay the correction logic on their recorded decisions instead of co-simulating it, which removed the bridges' events, but the step control that lets them run through without those events (trtol 1, repeating PWL phases, latches started decided, converter time step note) takes back more than the events cost: 147.6 core-minutes for the six runs against 126.6 and 139.6. mdac_gain and range_switch run on the same step control now, after one sample of mdac_gain and two crossings of range_switch stopped on a time step too small with the old pulse phases. Every cut and trial is recorded in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 41, a little over twice the 19.5 min of a tt run of the command with two runs on the machine, on adc2p5 39, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 

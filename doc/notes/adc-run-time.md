@@ -156,3 +156,13 @@ The budget is now 200 core-minutes of simulation for a CI pass. The sixth cut wa
 The pass summed 268.2 core-minutes, but up to five further whole-converter runs of the branches shared the eight cores during it, so that figure does not measure the merged benches. None of this is on the main line yet, and `ci_budget` stays in `signoff/pending`.
 
 Both failures are mended in the benches, not in the tolerances. mdac_gain and comp_offset now take the converter's repeating PWL phases from `tb/phases.spice`, and mdac_gain starts its latches by `.ic` and runs with trtol = 1 (converter time step note). The amp_loop deck had printed fc_m2: its log reads "resultNote: Starting dynamic gmin stepping" and then " fc_m2 2.97616E+07" on the next line. ngspice's standard output and standard error went into one file, and the note on standard error landed inside the result line at a flush of the standard output's buffer, so the line no longer began with its tag. The shared runner (`tb/ngspice_run.py`) now writes the two streams to separate files, searches both for the lines that void a run and returns only the standard output; a test writes a note to standard error and finds it kept out of the results.
+
+## Eighth trial: the mended benches in CI
+
+`.ci/run` on a clean clone of commit 06b3984 with an empty HOME, with no other simulation on the machine: SIGNOFF PASS for both configurations, in 44.4 min, at 280.6 core-minutes. The six converter runs took 147.6 core-minutes (76.3 at 10 MS/s with the characterisation and the model, 71.3 at 2.5 MS/s), about 25 min each with eight runs sharing the cores, against 17 to 19.5 min with two. mdac_gain took 31.7 (trtol 1, against 17.5 to 18.4 with trtol 7) and range_switch 13.0 (6.0 to 8.4). The README's run-time table holds every part.
+
+So the replay did not cut the sum: without the bridges' events the runs need trtol 1 to finish, and trtol 1 costs about as many time points as the events did (first 2 us at tt: 4,321 points with trtol 1 against 2,934 with trtol 3, converter time step note). The sum also grows with the number of runs sharing the cores: a converter run took 17 to 19.5 min with two on the machine and about 25 min with eight.
+
+A cut tried and not kept: mdac_gain with three cycles at each level instead of four (copy of 06b3984, `signoff sim signoff/gavra.toml mdac_gain --corner tt`, other runs on the machine). The mean and 3 sigma moved from -0.262 / +0.290 % to -0.306 / +0.247 %, a shift of the mean of 0.043 %, so the residue after three cycles is not the settled one; the bench keeps four.
+
+Levers not yet tried: a shorter step only around the comparators' decisions (breakpoints from a source that the circuit does not see) with trtol 3 elsewhere, and fewer runs sharing the cores at once.
