@@ -188,7 +188,7 @@ The plan was reviewed against the specification before design work started, by r
      - Each decision line carries the pin capacitance of the logic's input buffer from the kit's Liberty (sg13g2_buf_1, and sg13g2_buf_4 at the root of the clock tree) and its wire from the routed logic's parasitics, plus 100 um of metal 2 to the logic. The logic is replayed on the recorded decisions after the transistor run.
      - ``adc10``, ``adc2p5`` (converter time-step note)
    * - 36
-     - A 216 ohm loop-probe resistor sat inside the product amp cell and its layout. The crossings gave each comparator's offset as half of the last bisection step (±1.562 mV), which could not miss short of a dead comparator.
+     - A 216 ohm loop-probe resistor sat inside the product amp cell and its layout, and the converter and amp benches put 1 Tohm from every node to ground (rshunt), a simulator aid inside the product's evidence. The crossings gave each comparator's offset as half of the last bisection step (±1.562 mV), which could not miss short of a dead comparator.
      - minor
-     - The resistor is out of the cell and its layout. The amp bench opens the first-stage loop in a bench copy of the extraction with the load gates on their own node. The crossings bisect in 9 steps and print the resolution (0.39 mV).
+     - The resistor is out of the cell and its layout. The amp bench opens the first-stage loop in a bench copy of the extraction with the load gates on their own node. The crossings bisect in 9 steps and print the resolution (0.39 mV). Neither the converter bench nor the amp bench sets rshunt now; the converter's codes, SNDR and common mode moved by at most one code of 128 without it (converter bench rshunt note).
      - ``amp`` bench (``cm_pm_deg``), ``signoff/amp.toml`` (DRC, LVS), crossing row ``comp_threshold_resolution`` (at most 0.5 mV)
