@@ -160,4 +160,4 @@ The range_switch bench toggles `lp` and the clock rate together, both ways, with
 
 ## Input beyond full scale
 
-With the input 2 dB beyond full scale (1.51 V differential peak at bin 13 of 128, 10 MS/s, tt), every sample beyond full scale gave the end code: 54 of the 128 codes are clipped (27 at 0 and 27 at 255), and none folds back toward mid-scale. Inside full scale the codes lie within 3 LSB of the ideal clipped quantiser, which takes no account of the converter's small gain and phase errors at this slope. The converter drew 5.49 mW. These figures come from `make overrange` (`signoff sim tb/records.toml overrange --corner tt`, extracted amp, other blocks schematic, 20.2 minutes of one core), run outside CI at commit 34d4af3 with the converter of this datasheet. A first attempt, with a 10 ns output delay of the logic's co-simulation instead of 20 ns, stopped on a time step too small at 8.4 us (overrange run note).
+With the input 2 dB beyond full scale (1.51 V differential peak at bin 13 of 128, 10 MS/s, tt), every sample beyond full scale gave the end code: 54 of the 128 codes are clipped (27 at 0 and 27 at 255), and none folds back toward mid-scale. Inside full scale the codes lie within 3 LSB of the ideal clipped quantiser, which takes no account of the converter's small gain and phase errors at this slope. The converter drew 5.49 mW. These figures come from `make overrange` (`signoff sim tb/records.toml overrange --corner tt`, extracted amp, other blocks schematic, 20.2 minutes of one core), run outside CI at commit 34d4af3. That converter is older than the one of this datasheet (before the common-mode loop took the mean of its own control voltage as its nominal, the decision lines were loaded and the logic was replayed), and the run has not been repeated since. A first attempt, with a 10 ns output delay of the logic's co-simulation instead of 20 ns, stopped on a time step too small at 8.4 us (overrange run note).
