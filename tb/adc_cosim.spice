@@ -2,6 +2,13 @@
 
 .param cosim=1
 
+* 1 Tohm from every node, in this comparison deck alone
+* Without it the co-simulated tt run of commit 06b3984 stopped on "timestep too
+* small" at 9.15 us inside d_cosim (cause unrecorded), after 80 codes that equal
+* the replay's; with it the same run went through. One run each way, so the
+* shunt may only have moved the stop (converter bench rshunt note).
+.option rshunt=1e12
+
 * bridges into the logic at the replay's threshold
 * One threshold for both levels: an unknown state between them would give the
 * logic two clock edges for one.

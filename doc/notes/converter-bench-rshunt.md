@@ -24,3 +24,7 @@ The one changed code at tt moves the SNDR by 0.04 dB, inside what a one-code cha
 ## Fix
 
 The converter bench sets no rshunt now: `tb/sources.spice` no longer holds it. The block benches that include it (mdac_gain, comp_offset and the characterisation's threshold ramp) set it themselves, with a comment that says they were not run without it, with mismatch drawn. The amp bench sets none (amp bench rshunt note). range_switch keeps its own.
+
+## The co-simulation comparison
+
+`make adc10-cosim` runs the tt 10 MS/s deck with the bridges and d_cosim added (`tb/adc_cosim.spice`) and compares the co-simulated codes with the replay on the same run. On commit 06b3984, without rshunt, it stopped on "timestep too small" at 9.15 us inside d_cosim ("cause unrecorded"). The replay of that run's decisions up to the stop, read at the same instants, gave the same 80 codes as the co-simulation. A copy of the same commit with `.option rshunt=1e12` in `tb/adc_cosim.spice` alone ran through: 128 codes compared, 0 mismatches, SNDR 50.483 dB, vocm_flash3_mv -8.69 to +5.19 mV (`signoff sim tb/records.toml adc10_cosim --corner tt`). The comparison deck keeps the shunt; the product benches do not. It is one run each way, so the shunt may only have moved the stop rather than cured it.
