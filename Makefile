@@ -22,7 +22,7 @@ MODEL_SOURCES := model/gavra_text.sv model/gavra_model.sv rtl/gavra_correct.sv
 VERILATOR := verilator --binary --timing -j 2 -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-BLKSEQ -Wno-ZERODLY
 
-.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 adc10-cosim test crossings overrange noise datasheet clean
+.PHONY: all netlist cosim model logic layout layout-png venv unit adc10 adc2p5 adc10-cosim model-fault test crossings overrange noise datasheet clean
 
 all: netlist cosim model logic layout $(MERGED) $(SPLIT) venv
 
@@ -136,6 +136,22 @@ adc10-cosim: all
 	if ! grep -q '^code_mismatches = 0$$' $$run/post.log; then \
 		echo "adc10-cosim failed (signoff sim exit $$status), see build/adc10_cosim.log and $$run"; exit 1; \
 	fi
+
+# planted fault of the code-by-code rows, outside CI
+# A copy of the tree runs adc10 at tt with MDAC2's feedback one unit short in the
+# converter run alone. The fault counts as caught when a code_diff row of that
+# run is missed; a run that stops counts as not run.
+FAULT := build/fault/mdac2_cf_short
+model-fault: all
+	@rm -rf $(FAULT) && mkdir -p $(FAULT)/build
+	@git ls-files -z | xargs -0 cp --parents -t $(FAULT)
+	@cp -a build/netlist build/layout build/extracted build/model $(FAULT)/build/
+	@ln -s $(abspath $(VENV)) $(FAULT)/.venv
+	@cd $(FAULT) && patch -p1 --quiet < tests/faults/mdac2_cf_short.patch
+	@echo "running adc10 at tt with tests/faults/mdac2_cf_short.patch applied, in $(FAULT)"
+	@cd $(FAULT) && signoff sim $(CONFIG) adc10 --corner tt > ../mdac2_cf_short.log 2>&1 || true
+	@$(PYTHON) tb/fault_verdict.py mdac2_cf_short $(FAULT)/build/signoff/gavra.sim.adc10/spec/values.csv \
+		code_diff_max code_diff_share
 
 # whole converter 2 dB beyond full scale, outside CI
 overrange: all

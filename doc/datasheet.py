@@ -345,7 +345,7 @@ def run_model(model, params, folder, samples, signal_bin, dbfs, fs=10e6):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus_path = folder / f"stimulus_{samples}_{signal_bin}_{dbfs:g}.txt"
     codes_path = folder / f"codes_{samples}_{signal_bin}_{dbfs:g}.txt"
-    stimulus = converter.write_stimulus(stimulus_path, samples, signal_bin, amplitude_dbfs=dbfs, fs=fs)
+    stimulus = converter.write_stimulus(stimulus_path, samples, signal_bin, FULL_SCALE_V, 1.5, amplitude_dbfs=dbfs, fs=fs)
     amplitude = FULL_SCALE_V * 10 ** (dbfs / 20)
     done = subprocess.run([str(model), f"+params={params}", f"+stimulus={stimulus_path}", f"+codes={codes_path}",
                            f"+samples={samples}", f"+bin={signal_bin}", f"+amplitude={amplitude:.9g}"],
@@ -623,7 +623,7 @@ Each plot is the tt run of the whole converter on transistors (extracted amp) fr
 
 ## Linearity
 
-DNL and INL come from the code density of the model over {DENSITY_POINTS} points at 10 MS/s, with a sine {DENSITY_DBFS} dB over full scale at bin {DENSITY_BIN}, so that every code edge is crossed. The end points set the fit. The first case takes the parameters that the adc10 bench characterised at tt. The second takes those of the model_mc run with the worst model SNDR of all its corners and mismatch samples ({worst_name}, {worst_sndr:.2f} dB over 4096 points). The model leaves out noise, kickback and switch charge injection.
+DNL and INL come from the code density of the model over {DENSITY_POINTS} points at 10 MS/s, with a sine {DENSITY_DBFS} dB over full scale at bin {DENSITY_BIN}, so that every code edge is crossed. The end points set the fit. The first case takes the parameters that the adc10 bench characterised at tt. The second takes those of the model_mc run with the worst model SNDR of all its corners and mismatch samples ({worst_name}, {worst_sndr:.2f} dB over 4096 points). The model leaves out noise and kickback, and holds switch charge injection only as a fixed offset of each stage.
 
 | Parameters | DNL max | INL max | Missing codes |
 |---|---|---|---|

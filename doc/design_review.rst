@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, rows 30 and 31 from the work on the model and the tail matching, row 32 from a transistor run near Nyquist, and rows 33 to 36 from a review of the converter as built, once every row of the specification was met. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started, by reading alone. The reviewers worked concrete cases through it and reported only faults that they could show. Each row below gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Rows 17 and 18 come from a second reading of the plan, and rows 19 and 20 from the first whole-converter simulation, which changed the plan's FLASH3. Rows 21 to 29 come from a review of the first cut against the specification, the plan and the netlists, with the measurement code read and run on synthetic records, rows 30 and 31 from the work on the model and the tail matching, row 32 from a transistor run near Nyquist, rows 33 to 36 from a review of the converter as built, once every row of the specification was met, and rows 37 to 40 from a review of the model's agreement with the transistors. A cover that is not built yet is marked as pending and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,23 @@ The plan was reviewed against the specification before design work started, by r
      - minor
      - The resistor is out of the cell and its layout. The amp bench opens the first-stage loop in a bench copy of the extraction with the load gates on their own node. The crossings bisect in 9 steps and print the resolution (0.39 mV). Neither the converter bench nor the amp bench sets rshunt now; the converter's codes, SNDR and common mode moved by at most one code of 128 without it (converter bench rshunt note).
      - ``amp`` bench (``cm_pm_deg``), ``signoff/amp.toml`` (DRC, LVS), crossing row ``comp_threshold_resolution`` (at most 0.5 mV)
+   * - 37
+     - model_agreement compared two SNDRs over 128 samples. The model's codes equalled those of an ideal quantiser on the on-chip reference span in every sample at every corner, while the transistor codes differed from it in 67 to 89 samples of 128 by up to 2 codes, and a 2% MDAC1 gain error in the model moved its SNDR by only 1.44 dB. The row could not tell the characterised model from an ideal one.
+     - serious
+     - The model takes each MDAC's offset in the clocked circuit and MDAC1's sampling delay from a clocked characterisation of the core at the same corner and range (model code agreement note). The codes are compared sample by sample, with the same figures for an ideal quantiser beside them.
+     - project rows ``code_diff_max``, ``code_diff_max_2p5`` (at most 1 LSB), ``code_diff_share``, ``code_diff_share_2p5`` (at most half of the ideal quantiser's count) at every corner; the planted fault ``mdac2_cf_short`` (``make model-fault``, outside CI)
+   * - 38
+     - Every model test ran with ideal parameters, so the finite-gain, settling and slew terms could be wrong by any factor and every test would pass.
+     - serious
+     - Tests with 40 dB of gain, a window of two time constants and a step that slews for half of the window, each against the equations of the model's guide (``model/equations.py``), each shown to miss its tolerance with its term doubled or halved.
+     - tests of the model (``make unit``)
+   * - 39
+     - The slow-ramp threshold characterisation stepped by 20 mV (±10 mV resolution) against a FLASH3 sigma of 4.8 mV, so model_dnl and the model's FLASH3 offsets mostly showed the grid. thresholds_at_edge had no row.
+     - serious
+     - All 29 thresholds are bisected at once from ±160 mV around their nominal value, and the characterisation prints each resolution and the largest (``threshold_resolution_mv``, 0.63 mV).
+     - characterisation log, project rows ``thresholds_at_edge`` and ``thresholds_at_edge_2p5`` (at most 0)
+   * - 40
+     - The specification asks for the amplifier's gain, bandwidth and slew for each range, and the model held only the 10 MS/s range. model_mc used a fixed reference span and VCM.
+     - serious
+     - adc2p5 is a command bench like adc10: it characterises at lp = 1 with the 2.5 MS/s clocks and runs the model on its own transistor run. model_mc drives its records against the characterised span and VCM.
+     - project row ``model_agreement_2p5`` (at most 1.5 dB at every corner)

@@ -19,8 +19,8 @@ module gavra_model (
     localparam real PI = 3.14159265358979323846;
 
     // hold the parameters, SI units
-    real ref_span_v, vcm_v, amp_cin_f;
-    real amp_gain[1:2], amp_fc_hz[1:2], amp_slew_vps[1:2];
+    real ref_span_v, vcm_v, amp_cin_f, sample_delay_s;
+    real amp_gain[1:2], amp_fc_hz[1:2], amp_slew_vps[1:2], mdac_offset_v[1:2];
     real cs_p[1:2][1:8], cs_n[1:2][1:8], cf_p[1:2], cf_n[1:2];
     real flash1_th[1:7], flash2_th[1:7], flash3_th[1:15];
     bit  loaded = 0;
@@ -32,8 +32,28 @@ module gavra_model (
     real amp_start_s, amp_from_v, amp_to_v, amp_tau_s, amp_sr_vps, amp_held_v;
     bit  amp_busy = 0;
 
+    // trace file, and the absolute time of simulation time zero
+    int  trace_file = 0;
+    real time_origin_s = 0;
+
+    // Take $realtime into a real first. Verilator 5.046 rounds it down to whole
+    // nanoseconds when it is multiplied by a real constant directly.
     function automatic real now_s();
-        return $realtime * 1e-9;
+        real now_ns;
+        now_ns = $realtime;
+        return now_ns * 1e-9;
+    endfunction
+
+    // write one sampled or decided value to the trace
+    // Callers test trace_file first, because passing the event name costs
+    // a fifth of the run time even when nothing is written.
+    function automatic void trace_input(string event_name, real time_s, real value);
+        $fdisplay(trace_file, "%.15e %s %.15e", time_s, event_name, value);
+    endfunction
+
+    function automatic void trace_amp(string event_name, real value);
+        $fdisplay(trace_file, "%.15e %s %.15e %.15e %.15e", now_s() + time_origin_s, event_name,
+                  value, amp_from_v, amp_to_v);
     endfunction
 
     // solve one MDAC's charge equations for its settled output
@@ -62,7 +82,7 @@ module gavra_model (
     // start an amplify phase from the amp's last output
     function automatic void amplify(int stage);
         amp_from_v = amp_held_v;
-        amp_to_v = residue(stage, stage == 1 ? t1 : t2);
+        amp_to_v = residue(stage, stage == 1 ? t1 : t2) + mdac_offset_v[stage];
         amp_tau_s = 1.0 / (2 * PI * amp_fc_hz[stage]);
         amp_sr_vps = amp_slew_vps[stage];
         amp_start_s = now_s();
@@ -107,13 +127,20 @@ module gavra_model (
     endfunction
 
     // sample the input in MDAC1 on q1e, decide FLASH1 on q1
+    // The driver applies the input of MDAC1's own instant, sample_delay_s after
+    // q1e falls, on this edge.
     always @(negedge q1e) begin
         mdac_vin[1] = vin;
         mdac_vcm[1] = vin_cm;
+        if (trace_file != 0)
+            trace_input("mdac1_sample", now_s() + time_origin_s + sample_delay_s, vin);
     end
 
-    always @(negedge q1)
+    always @(negedge q1) begin
         t1 <= flash7(vin, flash1_th);
+        if (trace_file != 0)
+            trace_input("flash1", now_s() + time_origin_s, vin);
+    end
 
     // amplify in MDAC1 during q2 while MDAC2 samples
     always @(posedge q2)
@@ -122,10 +149,14 @@ module gavra_model (
     always @(negedge q2e) begin
         mdac_vin[2] = amp_out();
         mdac_vcm[2] = vcm_v;
+        if (trace_file != 0)
+            trace_amp("mdac2_sample", mdac_vin[2]);
     end
 
     always @(negedge q2) begin
         t2 <= flash7(amp_out(), flash2_th);
+        if (trace_file != 0)
+            trace_amp("flash2", amp_out());
         release_amp();
     end
 
@@ -133,8 +164,11 @@ module gavra_model (
     always @(posedge q1)
         amplify(2);
 
-    always @(negedge q1e)
+    always @(negedge q1e) begin
         t3 <= flash15(amp_out(), flash3_th);
+        if (trace_file != 0)
+            trace_amp("flash3", amp_out());
+    end
 
     always @(negedge q1)
         release_amp();
@@ -163,7 +197,7 @@ module gavra_model (
         names = {"ref_span_v", "vcm_v", "amp_gain_mdac1", "amp_gain_mdac2",
                  "amp_fc_mdac1_hz", "amp_fc_mdac2_hz", "amp_slew_mdac1_vps",
                  "amp_slew_mdac2_vps", "amp_cin_f", "mdac1_cf_p", "mdac1_cf_n",
-                 "mdac2_cf_p", "mdac2_cf_n"};
+                 "mdac2_cf_p", "mdac2_cf_n", "mdac1_offset_v", "mdac2_offset_v", "sample_delay_s"};
         for (int stage = 1; stage <= 2; stage++)
             for (int k = 1; k <= 8; k++) begin
                 names.push_back($sformatf("mdac%0d_cs_p_%0d", stage, k));
@@ -181,10 +215,12 @@ module gavra_model (
         ref_span_v = take("ref_span_v");
         vcm_v = take("vcm_v");
         amp_cin_f = take("amp_cin_f");
+        sample_delay_s = take("sample_delay_s");
         for (int stage = 1; stage <= 2; stage++) begin
             amp_gain[stage] = take($sformatf("amp_gain_mdac%0d", stage));
             amp_fc_hz[stage] = take($sformatf("amp_fc_mdac%0d_hz", stage));
             amp_slew_vps[stage] = take($sformatf("amp_slew_mdac%0d_vps", stage));
+            mdac_offset_v[stage] = take($sformatf("mdac%0d_offset_v", stage));
             cf_p[stage] = take($sformatf("mdac%0d_cf_p", stage));
             cf_n[stage] = take($sformatf("mdac%0d_cf_n", stage));
             for (int k = 1; k <= 8; k++) begin
@@ -206,8 +242,10 @@ module gavra_model (
 
     // load at start-up
     initial begin
-        string path;
+        string path, trace_path;
         amp_held_v = 0;
+        amp_from_v = 0;
+        amp_to_v = 0;
         mdac_vin = '{0.0, 0.0};
         mdac_vcm = '{0.0, 0.0};
         t1 = '0;
@@ -217,7 +255,17 @@ module gavra_model (
             $fatal(1, "model: no +params=FILE");
         load_params(path);
         mdac_vcm = '{vcm_v, vcm_v};
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0)
+                $fatal(1, "model: cannot write %s", trace_path);
+        end
         loaded = 1;
     end
+
+    // close the trace at the end of the run
+    final
+        if (trace_file != 0)
+            $fclose(trace_file);
 
 endmodule

@@ -43,7 +43,7 @@ module gavra_model_main;
     initial begin
         string stimulus_path, codes_path;
         int codes_file, cycles, signal_bin, samples_override, bin_override;
-        real amplitude_override, fin_override, cycle_start, start, sample_offset;
+        real amplitude_override, fin_override, cycle_start, start, sample_offset, sample_instant;
         int codes[$];
 
         // read the arguments
@@ -92,6 +92,8 @@ module gavra_model_main;
                    stimulus["first_sample_s"], stimulus["cycle_start_s"]);
         time_zero = cycle_start - WARM_CYCLES * period;
         cycles = WARM_CYCLES + latency + samples;
+        wait (model.loaded);
+        model.time_origin_s = time_zero;
         $display("model: %0d samples at %g S/s, fin %g Hz, amplitude %g V, latency %0d",
                  samples, 1 / period, fin, amplitude, latency);
 
@@ -105,7 +107,10 @@ module gavra_model_main;
             at(start + edge_time / 2);
             q1 = 1;
             q1e = 1;
-            at(start + edge_time + pulse_width - early + edge_time / 2);
+            // give MDAC1 the input at its own sampling instant
+            sample_instant = start + edge_time + pulse_width - early + edge_time / 2;
+            at(sample_instant);
+            vin = source(sample_instant + model.sample_delay_s);
             q1e = 0;
             at(start + edge_time + pulse_width + edge_time / 2);
             q1 = 0;

@@ -27,15 +27,18 @@ def main():
     try:
         print(f"characterising the blocks at {corner}, mismatch seed {seed or 'none'}")
         params, at_edge = converter.characterise(here / "char")
+        values = converter.equations.read_params(params)
+        span, vcm = values["ref_span_v"], values["vcm_v"]
 
-        print(f"model over {SPECTRUM_POINTS} points, bin {SPECTRUM_BIN}")
-        stimulus = converter.write_stimulus(here / "stimulus_spectrum.txt", SPECTRUM_POINTS, SPECTRUM_BIN)
+        # Drive the records against the characterised span and common mode.
+        print(f"model over {SPECTRUM_POINTS} points, bin {SPECTRUM_BIN}, full scale {span:.5f} V, VCM {vcm:.5f} V")
+        stimulus = converter.write_stimulus(here / "stimulus_spectrum.txt", SPECTRUM_POINTS, SPECTRUM_BIN, span, vcm)
         codes = converter.run_model(params, here / "stimulus_spectrum.txt", here / "codes_spectrum.txt")
         result = adc_post.measure(codes, stimulus)
 
         # Drive the code-density record 0.3 dB over full scale, so that every inner edge is crossed.
         print(f"model over {DENSITY_POINTS} points for code density")
-        converter.write_stimulus(here / "stimulus_density.txt", DENSITY_POINTS, DENSITY_BIN, amplitude_dbfs=0.3)
+        converter.write_stimulus(here / "stimulus_density.txt", DENSITY_POINTS, DENSITY_BIN, span, vcm, amplitude_dbfs=0.3)
         codes = converter.run_model(params, here / "stimulus_density.txt", here / "codes_density.txt")
         density = linearity.summary(codes)
     except (converter.RunError, OSError, ValueError, KeyError, spectrum.RecordError, linearity.RecordError) as error:

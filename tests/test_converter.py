@@ -4,6 +4,8 @@ import os
 import sys
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tb"))
 import converter  # noqa: E402
 
@@ -43,6 +45,37 @@ class DeckFigures(unittest.TestCase):
         print("reading an empty converter log")
         with self.assertRaises(converter.RunError):
             converter.deck_figures("")
+
+
+class CodeByCode(unittest.TestCase):
+    STIMULUS = {"first_sample_s": 8.0475e-7, "period_s": 1e-7, "samples": 128, "fin_hz": 13 * 1e7 / 128,
+                "amplitude_v": 1.2 * 10 ** (-0.5 / 20), "phase_deg": 20.0}
+
+    def test_ideal_codes_follow_the_quantiser(self):
+        print("ideal quantiser on a 128-sample record")
+        codes = converter.ideal_codes(self.STIMULUS, 1.185)
+        self.assertEqual(codes.size, 128)
+        instant = self.STIMULUS["first_sample_s"] + 5 * self.STIMULUS["period_s"]
+        vin = self.STIMULUS["amplitude_v"] * np.sin(2 * np.pi * self.STIMULUS["fin_hz"] * instant + np.radians(20.0))
+        self.assertEqual(codes[5], int(np.floor(128 * (vin / 1.185 + 1))))
+        self.assertTrue(np.all((codes >= 0) & (codes <= 255)))
+
+    def test_ideal_codes_clamp_beyond_full_scale(self):
+        print("ideal quantiser on a record beyond full scale")
+        stimulus = dict(self.STIMULUS, amplitude_v=2.0)
+        codes = converter.ideal_codes(stimulus, 1.185)
+        self.assertEqual(codes.min(), 0)
+        self.assertEqual(codes.max(), 255)
+
+    def test_differences_count_and_largest(self):
+        print("counting differing codes")
+        self.assertEqual(converter.differences([10, 11, 12, 13], [10, 12, 12, 10]), (2, 3))
+        self.assertEqual(converter.differences([5, 6], [5, 6]), (0, 0))
+
+    def test_differences_of_unequal_records_fail(self):
+        print("comparing records of unequal length")
+        with self.assertRaises(converter.RunError):
+            converter.differences([1, 2, 3], [1, 2])
 
 
 if __name__ == "__main__":

@@ -7,9 +7,10 @@ Shared amplifier gain, loop crossover and slew in both amplify phases
 * operating point goes straight to gmin stepping (noopiter).
 .option klu rshunt=1e12 noopiter abstol=1e-10 vntol=1e-5 chgtol=1e-13
 
+* slew step timing, stretched with the clock period at lp = 1
 .param tstep = 2n
-.param tback = 32n
-.param tend = 62n
+.param tback = {tstep + 30n*(1 + 3*lp)}
+.param tend = {tback + 30n*(1 + 3*lp)}
 
 * supply the circuit and the references
 Vdda vdda 0 {vdd}
@@ -29,8 +30,8 @@ Vtarget_src vtarget_src 0 1.5
 Rtarget vtarget_src vtarget 20
 Ctarget vtarget 0 1n
 
-* hold the range pin low, 10 MS/s
-Vlph lph_src 0 0
+* range pin at its level shifter's output, low at 10 MS/s, at vdda at 2.5 MS/s
+Vlph lph_src 0 {lp*vdd}
 Rlph lph_src lph 1k
 
 * one ladder for the flashes of both copies, as in the converter

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # Block characterisation for the model
 
+import argparse
 import os
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -11,22 +13,26 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(DECKS))
 import ngspice_run  # noqa: E402
+import core_clocked  # noqa: E402
 
-# clock timing of tb/sources.spice at 10 MS/s
-PERIOD = 100e-9
-EDGE = 0.5e-9
-PULSE_WIDTH = PERIOD / 2 - 2e-9 - 2 * EDGE
-EARLY = 1.5e-9
-DECISION = {
-    "flash1": EDGE + PULSE_WIDTH,
-    "flash2": PERIOD / 2 + EDGE + PULSE_WIDTH,
-    "flash3": EDGE + PULSE_WIDTH - EARLY,
+# conversion ranges: sampling rate and the amplifier's range pin
+RANGES = {
+    "10m": {"fs": 10e6, "lp": 0, "label": "10 MS/s"},
+    "2p5": {"fs": 2.5e6, "lp": 1, "label": "2.5 MS/s"},
 }
+
+# clock timing of tb/sources.spice and tb/phases.spice
+EDGE = 0.5e-9
+GAP = 2e-9
+EARLY = 1.5e-9
 READ_DELAY = 20e-9
 
 # sanity ranges, outside of which the run fails
-RANGES = {
+SANITY = {
+    "offset_v": (-0.05, 0.05),
+    "delay_s": (-5e-9, 5e-9),
     "ref_span_v": (1.1, 1.25),
     "vcm_v": (1.45, 1.55),
     "amp_gain": (1e3, 1e7),
@@ -37,11 +43,30 @@ RANGES = {
     "cf_f": (130e-15, 170e-15),
 }
 
-UNITS = {"v": "V", "hz": "Hz", "vps": "V/s", "f": "F"}
+UNITS = {"v": "V", "hz": "Hz", "vps": "V/s", "f": "F", "s": "s"}
+
+FLASHES = (("flash1", 7, 4), ("flash2", 7, 4), ("flash3", 15, 8))
 
 
 class CharacterisationError(Exception):
     pass
+
+
+@dataclass
+class Setting:
+    folder: Path
+    env: dict
+    vdd: float
+    range_name: str
+    found: dict = field(default_factory=dict)
+
+    @property
+    def conversion(self):
+        return RANGES[self.range_name]
+
+    @property
+    def period(self):
+        return 1 / self.conversion["fs"]
 
 
 def fail(message):
@@ -66,11 +91,14 @@ def write_spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(name, folder, env):
+def run_deck(name, folder, env, conversion=None):
+    """Run one deck in the folder, completed with the header, the netlist and the range's fs and lp if given."""
     source = (DECKS / f"{name}.sp").read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
-    deck = [source[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
-    print(f"running {name} at {env['SIGNOFF_CORNER']}", flush=True)
+    given = [f".param fs={conversion['fs']:g} lp={conversion['lp']}"] if conversion else []
+    deck = [source[0]] + given + [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body
+    where = f", {conversion['label']}" if conversion else ""
+    print(f"running {name} at {env['SIGNOFF_CORNER']}{where}", flush=True)
     start = time.time()
     try:
         text = ngspice_run.run(folder, name, "\n".join(deck) + "\n")
@@ -92,7 +120,7 @@ def tagged(text, tag, deck):
     return values
 
 
-def capacitors(text):
+def capacitors(text, setting):
     read = tagged(text, "cap", "mdac_caps")
     params = {}
     for stage in (1, 2):
@@ -110,7 +138,7 @@ def capacitors(text):
     return params
 
 
-def amplifier(text):
+def amplifier(text, setting):
     read = tagged(text, "result", "amp_loop")
     params = {}
     for copy, stage in (("m1", 1), ("m2", 2)):
@@ -128,52 +156,100 @@ def amplifier(text):
     return params
 
 
-def thresholds(folder, vdd):
-    path = folder / "flash_ramp.txt"
+def decision_offsets(period):
+    """Time of each flash's decision after the start of its clock period."""
+    pulse_width = period / 2 - GAP - 2 * EDGE
+    return {
+        "flash1": EDGE + pulse_width,
+        "flash2": period / 2 + EDGE + pulse_width,
+        "flash3": EDGE + pulse_width - EARLY,
+    }
+
+
+def search(inputs, fired, centre, window):
+    """Final interval of one comparator's trials, and whether both decisions were seen."""
+    low = inputs[~fired]
+    high = inputs[fired]
+    bottom = max(centre - window, float(low.max())) if len(low) else centre - window
+    top = min(centre + window, float(high.min())) if len(high) else centre + window
+    return bottom, top, len(low) > 0 and len(high) > 0
+
+
+def thresholds(text, setting):
+    read = tagged(text, "result", "flash_bisect")
+    for key in ("span", "window"):
+        if key not in read:
+            fail(f"flash_bisect: no value for {key}")
+    path = setting.folder / "flash_bisect.txt"
     if not path.is_file():
-        fail("flash_ramp: no waveform file")
+        fail("flash_bisect: no waveform file")
     with open(path) as handle:
         names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[1] != len(names):
-        fail("flash_ramp: waveform file has the wrong shape")
+        fail("flash_bisect: waveform file has the wrong shape")
     wave = dict(zip(names, data.T))
     time_s = wave["time"]
     tstop = time_s[-1]
+    period = setting.period
+    half = setting.vdd / 2
+    window = read["window"]
 
     # reference span and common mode after the first cycle
-    settled = time_s > PERIOD
+    settled = time_s > period
     span = float(np.mean(wave["vrefp"][settled] - wave["vrefn"][settled]))
     vcm = float(np.mean(wave["vcm"][settled]))
     params = {"ref_span_v": ("ref_span_v", span), "vcm_v": ("vcm_v", vcm)}
 
-    for flash, count, scale in (("flash1", 7, 4), ("flash2", 7, 4), ("flash3", 15, 8)):
+    # one trial decision a period, each read 20 ns after its clock edge
+    offsets = decision_offsets(period)
+    worst = 0.0
+    for flash, count, scale in FLASHES:
         prefix = "f" + flash[-1]
-        window = 0.16
-        instants = np.arange(0, tstop, PERIOD) + DECISION[flash]
-        instants = instants[instants + READ_DELAY < tstop]
+        trial = np.arange(0, tstop, period) + offsets[flash]
+        trial = trial[trial + READ_DELAY < tstop]
+        if len(trial) == 0:
+            fail(f"flash_bisect: no trial decision of {flash} within {tstop:.4g} s")
         for index in range(1, count + 1):
-            inputs = np.interp(instants, time_s, wave[f"{prefix}_{index}p"] - wave[f"{prefix}_{index}n"])
-            fired = np.interp(instants + READ_DELAY, time_s, wave[f"{prefix}_t{index}"]) > vdd / 2
-            low = np.flatnonzero(~fired)
-            high = np.flatnonzero(fired)
+            # Read the input on the source side of the 200 ohm, where no kickback lands.
+            node = f"{prefix}_{index}"
+            difference = wave[f"{node}ps"] - wave[f"{node}ns"]
             name = f"{flash}_th_{index}"
-            ideal = (index - scale) / scale * span
+            centre = (index - scale) / scale * read["span"]
+            inputs = np.interp(trial, time_s, difference)
+            fired = np.interp(trial + READ_DELAY, time_s, wave[f"{node}t"]) > half
+            bottom, top, inside = search(inputs, fired, centre, window)
+            resolution = abs(top - bottom) / 2
+            worst = max(worst, resolution)
+            print(f"{name} between {bottom:.5f} and {top:.5f} V after {len(trial)} trials, "
+                  f"resolution {resolution * 1000:.3f} mV", flush=True)
+
             # Take a threshold beyond the window at the window's edge, so that the
             # model's error there is a lower bound and the run still yields a figure.
-            if len(low) == 0 or len(high) == 0:
-                value = ideal + window if len(high) == 0 else ideal - window
+            if not inside:
+                value = centre + window if not fired.any() else centre - window
                 print(f"note: {name} did not change its decision within {window*1000:.0f} mV of "
-                      f"{ideal:.4f} V, taken at the window's edge {value:.4f} V", flush=True)
-                params[name] = ("threshold", value, ideal, window, True)
+                      f"{centre:.4f} V, taken at the window's edge {value:.4f} V", flush=True)
+                params[name] = ("threshold", value, centre, window, True)
                 continue
-            last_low, first_high = low[-1], high[0]
-            value = float((inputs[last_low] + inputs[first_high]) / 2)
-            if first_high < last_low:
-                print(f"note: {name} changed its decision more than once, "
-                      f"from {inputs[first_high]:.4f} V to {inputs[last_low]:.4f} V", flush=True)
-            params[name] = ("threshold", value, ideal, window, False)
+            if top < bottom:
+                print(f"note: {name} fired at {top:.4f} V but not at {bottom:.4f} V", flush=True)
+            params[name] = ("threshold", (bottom + top) / 2, centre, window, False)
+    print(f"threshold_resolution_mv = {worst * 1000:.4f}", flush=True)
     return params
+
+
+# parameters of the clocked core, with their sanity kinds
+CLOCKED = {"mdac1_offset_v": "offset_v", "mdac2_offset_v": "offset_v", "sample_delay_s": "delay_s"}
+
+# decks in the order they run, each with the reader of its log
+# A reader returns its parameters as name: (kind, value, ...), and can use the values
+# of the decks before it in setting.found.
+DECK_READERS = [
+    ("mdac_caps", capacitors),
+    ("amp_loop", amplifier),
+    ("flash_bisect", thresholds),
+]
 
 
 def check(name, entry):
@@ -181,11 +257,11 @@ def check(name, entry):
     if not np.isfinite(value):
         fail(f"{name} is not a number")
     if kind == "threshold":
-        ideal, window = entry[2], entry[3]
-        if abs(value - ideal) > window + 1e-9:
-            fail(f"{name} = {value:.5g} V lies more than {window*1000:.0f} mV from {ideal:.5g} V")
+        centre, window = entry[2], entry[3]
+        if abs(value - centre) > window + 1e-9:
+            fail(f"{name} = {value:.5g} V lies more than {window*1000:.0f} mV from {centre:.5g} V")
         return
-    low, high = RANGES[kind]
+    low, high = SANITY[kind]
     if not low <= value <= high:
         fail(f"{name} = {value:.5g} outside its sanity range {low:.3g} to {high:.3g}")
 
@@ -196,17 +272,27 @@ def unit_of(name):
         return "V/V"
     if "_th_" in name:
         return "V"
-    if name.startswith("mdac"):
+    if name.startswith("mdac") and not name.endswith("_offset_v"):
         return "F"
     return UNITS.get(suffix, "")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Characterise the blocks for the model at one corner.")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""),
+                        help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--range", dest="range_name", choices=sorted(RANGES), default="10m",
+                        help="conversion range (default 10m)")
+    parser.add_argument("--clocked", action="store_true",
+                        help="also run the clocked core for the stage offsets and the sampling delay")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    args = arguments(argv)
     env = environment()
-    if len(sys.argv) > 2:
-        fail("usage: characterise.py [folder]")
-    folder = Path(sys.argv[1] if len(sys.argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    folder = Path(args.folder)
+    if not args.folder or not folder.is_dir():
         fail("no run folder: give one or set SIGNOFF_DIR")
     folder = folder.resolve()
     corner = env["SIGNOFF_CORNER"]
@@ -214,22 +300,41 @@ def main():
     if not np.isfinite(vdd):
         fail("missing environment: SIGNOFF_VDD")
     write_spiceinit(folder, env["PDK_ROOT"])
+    setting = Setting(folder, env, vdd, args.range_name)
+    label = setting.conversion["label"]
 
     # run the decks in sequence
     start = time.time()
     params = {}
     sources = {}
-    for deck, reader in (("mdac_caps", lambda text: capacitors(text)),
-                         ("amp_loop", lambda text: amplifier(text)),
-                         ("flash_ramp", lambda text: thresholds(folder, vdd))):
-        found = reader(run_deck(deck, folder, env))
+    for deck, reader in DECK_READERS:
+        found = reader(run_deck(deck, folder, env, setting.conversion), setting)
         params.update(found)
+        setting.found.update({name: entry[1] for name, entry in found.items()})
         sources.update({name: deck for name in found})
+
+    # stage offsets and sampling delay of the clocked core
+    # model_mc leaves the clocked core out: its long records are judged by SNDR,
+    # SFDR, DNL and INL, which a fixed offset or sampling delay does not move.
+    if args.clocked:
+        conversion = setting.conversion
+        found, report = core_clocked.run(folder, conversion["fs"], conversion["lp"], setting.found,
+                                         lambda name: run_deck(name, folder, env, conversion))
+        for line in report:
+            print(line, flush=True)
+        deck = "core_clocked"
+    else:
+        found = {name: 0.0 for name in CLOCKED}
+        print(f"note: {', '.join(CLOCKED)} set to 0, because the clocked core was not run", flush=True)
+        deck = "not run"
+    for name, value in found.items():
+        params[name] = (CLOCKED[name], value)
+        sources[name] = deck
 
     # check and write the parameters
     for name, entry in params.items():
         check(name, entry)
-    lines = [f"# characterisation at {corner}, 10 MS/s range"]
+    lines = [f"# characterisation at {corner}, {label} range"]
     for name, entry in params.items():
         value = entry[1]
         lines.append(f"{name} {value:.6e}")
@@ -242,7 +347,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except CharacterisationError as error:
         print(f"characterisation failed: {error}", flush=True)
         sys.exit(1)

@@ -1,22 +1,57 @@
 # Block characterisation for the model
 
-The model takes its parameters from `tb/char/characterise.py`, which runs three short decks at the current corner and writes `params.txt`. You run it from a command bench, which sets `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER` and `SIGNOFF_VDD`, and it works in `$SIGNOFF_DIR` or in the folder given as its argument. The bench's `cell` list must hold bias, amp, cmfb, mdac, comparator, preamp, ladder and shift_down. Each deck is completed with `.include` lines for the header and the cell netlist, and ngspice runs it in the folder with its own `.spiceinit` (one thread, the kit's OSDI models from `$PDK_ROOT`).
+The model takes its parameters from `tb/char/characterise.py`, which runs three short decks at one corner and in one conversion range, and writes `params.txt`. The capacitors come from an AC deck of both MDACs, the shared amplifier's gain, loop crossover, slew rate and input capacitance from the amp bench's two copies, and the 29 comparator thresholds, the reference span and VCM from a deck that bisects every threshold at once.
+
+## Running it
+
+The command benches run it as `characterise.py FOLDER` (adc10 through `tb/converter.py`, model_mc through `tb/model_mc.py`), with the sign-off environment set: `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`, `SIGNOFF_VDD` and `PDK_ROOT`. Without FOLDER it works in `$SIGNOFF_DIR`. The bench's `cell` list must hold bias, amp, cmfb, mdac, comparator, preamp, ladder and shift_down. Each deck is completed with a `.param` line for the range and `.include` lines for the header and the cell netlist, and ngspice runs it in the folder with its own `.spiceinit` (one thread, the kit's OSDI models from `$PDK_ROOT`).
+
+`--range` selects the conversion range:
+
+| `--range` | Sampling rate | lp | Amplifier bias |
+|---|---|---|---|
+| `10m` (default) | 10 MS/s | 0 | full |
+| `2p5` | 2.5 MS/s | 1 | one quarter (lph at vdda) |
+
+To run it by hand, take the header and the cell netlist from a sign-off run folder of the adc10 bench, `header.spice` and `cells.spice` in `build/signoff/<run>/spec/adc10/<corner>/`. They hold the corner's models, temperature and supplies, so set `SIGNOFF_VDD` to the corner's vdda (3.3 V at tt, 3.0 V at ss_cold, 3.6 V at ff_hot):
+
+```
+export SIGNOFF_HEADER=$RUN/header.spice SIGNOFF_NETLIST=$RUN/cells.spice
+export SIGNOFF_CORNER=tt SIGNOFF_VDD=3.3 PDK_ROOT=/opt/pdk
+mkdir -p /tmp/char_tt && .venv/bin/python tb/char/characterise.py /tmp/char_tt --range 2p5
+```
 
 With samples, signoff's header selects the kit's mismatch libraries and sets the seed, so mismatch is drawn in the command's decks as in any other bench. Each cap_cmim instance has its own draw (0.14% sigma for a 7 um x 7 um unit).
-
-The script prints each parameter as `param NAME VALUE UNIT corner CORNER from DECK`. It exits non-zero when a run fails, when a value is missing, and when a value leaves its sanity range.
 
 ## Decks
 
 | Deck | What it holds | Parameters |
 |---|---|---|
 | `mdac_caps.sp` | both MDACs with every switch open, each bottom plate driven by a 1 MHz source, each top plate held by an ammeter | `mdac*_cs_*`, `mdac*_cf_*` |
-| `amp_loop.sp` | the amp bench's two copies (bias, amp, cmfb, both MDACs, FLASH2 and FLASH3, one ladder) at lp = 0 | `amp_gain_*`, `amp_fc_*`, `amp_slew_*`, `amp_cin_f` |
-| `flash_ramp.sp` | the 29 comparators (FLASH3 with its preamplifiers) on one ladder, the clock inverters of the flashes, a level shifter on every decision | `flash*_th_*`, `ref_span_v`, `vcm_v` |
+| `amp_loop.sp` | the amp bench's two copies (bias, amp, cmfb, both MDACs, FLASH2 and FLASH3, one ladder) at the range's lp | `amp_gain_*`, `amp_fc_*`, `amp_slew_*`, `amp_cin_f` |
+| `flash_bisect.sp` | the 29 comparators (FLASH3 with its preamplifiers) on one ladder, the clock inverters of the flashes, a level shifter on every decision, clocked by `tb/sources.spice` and `tb/phases.spice` at the range's rate | `flash*_th_*`, `ref_span_v`, `vcm_v` |
 
-The open-loop gain is output over gate voltage at 1 Hz. The crossover is that of the loop gain T, from a voltage and a current injection at the active pair's gates, so it holds each MDAC's feedback factor. The input capacitance is the differential current into the active gates over their voltage at 1 MHz with the loop closed, and the larger of the two pairs is given. The slew rate is the largest slope of the differential output after one DAC unit is switched (1.2 V differential), the slower of the two edges, with the CMFB clocks held.
+The capacitor deck is the same in both ranges.
 
-In the ramp, every comparator has its own input through 200 ohm a side, ramped over 16 clock periods through ±160 mV around its ideal threshold, in 20 mV steps. The clocks are those of `tb/sources.spice` at 10 MS/s. Each decision is read 20 ns after its clock edge, and the threshold is the mean of the input at the last low and the first high decision. A comparator that does not change its decision within the window is given the window's edge and a note in the log, and the command benches count such thresholds as `thresholds_at_edge`, so that the model's error there is a lower bound. The reference span and VCM are averages at the reference nodes after the first period, with the ladder as their load.
+## Measurements
+
+The open-loop gain is output over gate voltage at 1 Hz. The crossover is that of the loop gain T, from a voltage and a current injection at the active pair's gates, so it holds each MDAC's feedback factor. The input capacitance is the differential current into the active gates over their voltage at 1 MHz with the loop closed, and the larger of the two pairs is given. The slew rate is the largest slope of the differential output after one DAC unit is switched (1.2 V differential), the slower of the two edges, with the CMFB clocks held. Each edge is given 30 ns at lp = 0 and 120 ns at lp = 1. At tt and lp = 1 the output settled to within 0.1% of its 1.18 V step 47 ns (MDAC1) and 68 ns (MDAC2) after each edge, where 30 ns would have cut the edge short.
+
+Every comparator has its own input, driven through 200 ohm a side. It makes one trial decision a clock period, eight in all, the first at the centre of a ±160 mV window around its ideal threshold for the ladder's span at rest (1.1848 V). After each decision the trial level moves against the decision by half the previous step, from 80 mV down to 1.25 mV, while the flash evaluates, and it is applied while the flash resets, so that the input holds still through every decision. The script reads each trial's input on the source side of the 200 ohm and its decision 20 ns after the clock edge, at the instants of the range's period. The threshold is the middle of the interval between the highest input that did not fire and the lowest one that fired, and the resolution is half that interval, 0.63 mV. A comparator that does not change its decision within its window is given the window's edge and a note in the log, and the command benches count such thresholds as `thresholds_at_edge`, so that the model's error there is a lower bound. The window measures a comparator whose offset is several times the designed one, as the FLASH3 fault draws. The reference span and VCM are averages at the reference nodes after the first period, with the ladder as their load. The threshold ramp note compares the bisection with the ramp that it replaced.
+
+## Output
+
+The first line of `params.txt` names the corner and the range (`# characterisation at tt, 2.5 MS/s range`), and every further line holds one name and its value. The log holds:
+
+| Line | Meaning |
+|---|---|
+| `param NAME VALUE UNIT corner CORNER from DECK` | one parameter |
+| `NAME between LOW and HIGH V after 8 trials, resolution R mV` | the final interval of one threshold |
+| `threshold_resolution_mv = X` | the largest resolution of the 29 |
+| `thresholds_at_edge = N` | thresholds taken at the edge of their window |
+| `note: ...` | a threshold beyond its window, or one that fired below an input that did not fire |
+
+The script exits non-zero when a run fails, when a value is missing or unparsed, and when a value leaves its sanity range.
 
 ## Sanity ranges
 
@@ -30,43 +65,48 @@ In the ramp, every comparator has its own input through 200 ohm a side, ramped o
 | `amp_cin_f` | 10 fF to 1 pF |
 | sampling unit | 65 to 85 fF |
 | feedback capacitor | 130 to 170 fF |
-| threshold | within its window of the ideal value scaled by `ref_span_v` |
+| threshold | within its search window |
 
-## Results of the first deck
+## Results
 
-The figures below come from the first deck, with 16 cycles through ±80 mV (FLASH1, FLASH2) and ±40 mV (FLASH3) windows, reltol 1e-4 and both MDACs on the decisions, run as a `char` command bench that is no longer in the configuration. The present deck gave the same thresholds within 0.1 mV at tt (ramp note).
+The table is generated by `scripts/char_table.py` from the `params.txt` files or the sign-off run folders given on its command line, and its first line names them. This one comes from runs by hand with nominal devices, at tt in both ranges and at ss_cold at 10 MS/s, on the header and cell netlist that signoff wrote for an adc10 run of commit 689c171, with the amp from its extraction. To refresh it from a sign-off run that characterised the adc10 and adc2p5 benches, run `.venv/bin/python scripts/char_table.py build/signoff/<run>`.
 
-From the schematic, with the extracted amp, `signoff sim signoff/gavra.toml char --corner CORNER`:
+<!-- char_table begin -->
+Generated by `scripts/char_table.py` from `/work/scratch/char_range/last_tt_10m`, `/work/scratch/char_range/last_tt_2p5`, `/work/scratch/char_range/new_ss_cold_10m`. Do not edit: rerun the script.
 
-| Parameter | tt | ss_cold | ff_hot |
+| Parameter | tt, 10 MS/s | tt, 2.5 MS/s | ss_cold, 10 MS/s |
 |---|---|---|---|
-| `amp_gain_mdac1` | 113,916 | 124,180 | 50,417 |
-| `amp_gain_mdac2` | 122,464 | 130,761 | 56,012 |
-| `amp_fc_mdac1_hz` | 36.5 MHz | 31.5 MHz | 42.2 MHz |
-| `amp_fc_mdac2_hz` | 33.6 MHz | 29.0 MHz | 39.0 MHz |
-| `amp_slew_mdac1_vps` | 174 V/us | 137 V/us | 213 V/us |
-| `amp_slew_mdac2_vps` | 165 V/us | 127 V/us | 205 V/us |
-| `amp_cin_f` | 162 fF | 159 fF | 168 fF |
-| sampling unit | 74.62 fF | 81.95 fF | 67.28 fF |
-| feedback capacitor | 149.24 fF | 163.90 fF | 134.57 fF |
-| `ref_span_v` | 1.18499 V | 1.18617 V | 1.18360 V |
-| `vcm_v` | 1.49999 V | 1.50000 V | 1.49999 V |
-| `flash1_th_1`, `flash1_th_7` | -878.8, +878.3 mV | -888.8, +888.3 mV | -878.8, +878.3 mV |
-| `flash2_th_1`, `flash2_th_7` | -883.8, +883.3 mV | -893.8, +893.3 mV | -883.8, +883.3 mV |
-| `flash3_th_1`, `flash3_th_15` | -1036.9, +1036.5 mV | -1036.9, +1036.5 mV | -1036.9, +1036.5 mV |
+| `amp_gain_mdac1` | 113,147 | 154,198 | 121,843 |
+| `amp_gain_mdac2` | 121,835 | 161,591 | 128,714 |
+| `amp_fc_mdac1_hz` | 36.9 MHz | 15.0 MHz | 32.1 MHz |
+| `amp_fc_mdac2_hz` | 34.0 MHz | 13.5 MHz | 29.5 MHz |
+| `amp_slew_mdac1_vps` | 175 V/us | 54 V/us | 138 V/us |
+| `amp_slew_mdac2_vps` | 166 V/us | 48 V/us | 128 V/us |
+| `amp_cin_f` | 162 fF | 143 fF | 159 fF |
+| sampling unit, mean of 32 | 74.62 fF | 74.62 fF | 81.95 fF |
+| feedback capacitor, mean of 4 | 149.24 fF | 149.24 fF | 163.90 fF |
+| `ref_span_v` | 1.18511 V | 1.18511 V | 1.18629 V |
+| `vcm_v` | 1.50000 V | 1.50000 V | 1.50000 V |
+| `flash1_th_1`, `flash1_th_7` | -883.0, +883.0 mV | -883.0, +883.0 mV | -884.2, +884.2 mV |
+| FLASH1 largest error to ideal | 10.8 mV | 10.8 mV | 8.5 mV |
+| `flash2_th_1`, `flash2_th_7` | -889.2, +889.2 mV | -888.0, +888.0 mV | -890.5, +890.5 mV |
+| FLASH2 largest error to ideal | 2.0 mV | 2.0 mV | 1.0 mV |
+| `flash3_th_1`, `flash3_th_15` | -1037.3, +1037.3 mV | -1037.3, +1037.3 mV | -1038.6, +1038.6 mV |
+| FLASH3 largest error to ideal | 0.9 mV | 0.6 mV | 1.4 mV |
+<!-- char_table end -->
 
-Without mismatch every threshold of a flash falls into the same step of its ramp, so the nominal thresholds are only known to within half a step (5 mV for FLASH1 and FLASH2, 2.5 mV for FLASH3).
+At 2.5 MS/s the quarter bias gives a higher gain, a crossover of 40% and a slew rate of 31% (MDAC1) and 29% (MDAC2) of their 10 MS/s values, and a lower input capacitance. The thresholds, span and VCM are those of 10 MS/s within one bisection step (1.25 mV, for 14 of the 29 thresholds).
 
-With mismatch, `signoff sim signoff/gavra.toml char --corner tt --samples 2 -j 2`, both samples ran to their end in 12.9 min each (ramp 711 s and 717 s). The sampling units of MDAC1's p side spread by 0.13% and 0.10% (standard deviation over mean). The threshold errors to the ideal value scaled by `ref_span_v` were within ±31 mV for FLASH1, ±15 mV for FLASH2 and ±10 mV for FLASH3, and no comparator changed its decision more than once.
+The only runs with mismatch are those of the first ramp deck, two tt samples of a `char` bench that is no longer in the configuration. Their threshold errors to the ideal values were within ±31 mV for FLASH1, ±15 mV for FLASH2 and ±10 mV for FLASH3, and no comparator changed its decision more than once. With the FLASH3 preamplifier's inputs at minimum size (the `flash3_preamp_min` fault), two tt samples gave FLASH3 thresholds up to 81 mV from their ideal values, and one lay beyond the ramp's window. The bisection has not been run with mismatch.
 
-| Corner | Capacitors | Amplifier | Ramp | Whole run |
+## Run time
+
+The times below are those of the runs of the table, each with one to six other simulations on the machine's eight cores.
+
+| Run | Capacitors | Amplifier | Thresholds | Whole run |
 |---|---|---|---|---|
-| tt | 1.8 s | 58.5 s | 667 s | 12.1 min |
-| ss_cold | 1.7 s | 71.5 s | 660 s | 12.2 min |
-| ff_hot | 1.7 s | 45.7 s | 622 s | 11.2 min |
+| tt, 10 MS/s | 2.5 s | 97.9 s | 93.8 s | 194 s |
+| tt, 2.5 MS/s | 4.3 s | 157.6 s | 94.4 s | 256 s |
+| ss_cold, 10 MS/s | 2.7 s | 113.0 s | 132.9 s | 248 s |
 
-The whole run is the time from the command's start to its log, and other simulations shared the machine. The ramp does not fit a budget of 3 core-minutes (ramp note).
-
-## Run time of the present deck
-
-At tt a 24-cycle version of the present deck took 4.4 min for the whole characterisation, 1 min of it for the amplifier and 3.3 min for the ramp. The deck now runs 16 cycles. With the FLASH3 preamplifier's inputs at minimum size (the `flash3_preamp_min` fault applied to a copy), two tt mismatch samples gave FLASH3 thresholds up to 81 mV from their ideal values, and in one of them a threshold lay beyond the 160 mV window. That stopped the characterisation, which is why thresholds beyond the window are now kept at its edge.
+The amplifier deck takes longer at 2.5 MS/s because its slew transient is four times as long.
