@@ -182,11 +182,11 @@ def spread(entries, low=None, high=None, needs_typical=True):
 
 def limit_text(low, high, unit):
     if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}"
+        return f"{low:g} to {high:g} {unit}".strip()
     if low is not None:
-        return f"at least {low:g} {unit}"
+        return f"at least {low:g} {unit}".strip()
     if high is not None:
-        return f"at most {high:g} {unit}"
+        return f"at most {high:g} {unit}".strip()
     return "none"
 
 
@@ -218,9 +218,17 @@ KEY_ROWS = (
 )
 MODEL_ROWS = (
     ("model_agreement", "Model SNDR against transistor SNDR, 10 MS/s", "dB"),
+    ("model_agreement_2p5", "Model SNDR against transistor SNDR, 2.5 MS/s", "dB"),
+    ("code_diff_max", "Largest model code difference from the transistor code, 10 MS/s", "LSB"),
+    ("code_diff_max_2p5", "Largest model code difference from the transistor code, 2.5 MS/s", "LSB"),
+    ("code_diff_share", "Samples where the model code differs, over an ideal quantiser's, 10 MS/s", ""),
+    ("code_diff_share_2p5", "Samples where the model code differs, over an ideal quantiser's, 2.5 MS/s", ""),
     ("model_sndr_4096", "Model SNDR, 4096 points, mismatch", "dB"),
     ("model_sfdr_4096", "Model SFDR, 4096 points, mismatch", "dB"),
 )
+
+AGREEMENT_ROWS = ("model_agreement", "model_agreement_2p5", "code_diff_max", "code_diff_max_2p5",
+                  "code_diff_share", "code_diff_share_2p5")
 
 
 def key_figures(build, repository):
@@ -274,7 +282,7 @@ def key_figures(build, repository):
             cells = ("", typical or f"{picked['typ']:.4g}", "")
         else:
             cells = (f"{picked['min']:.4g}", typical or f"{picked['typ']:.4g}", f"{picked['max']:.4g}")
-        source = "model against extracted amp" if name == "model_agreement" else SOURCES.get(bench, EXTRACTED)
+        source = "model against extracted amp" if name in AGREEMENT_ROWS else SOURCES.get(bench, EXTRACTED)
         lines.append(f"| {label} | {cells[0]} | {cells[1]} | {cells[2]} | {limit} | {source} | {met} |")
     return verdict, lines
 
@@ -435,16 +443,16 @@ def model_sweeps(build, model, out, work, run):
     import matplotlib.pyplot as plt
 
     params = build / "signoff" / "gavra" / "spec" / "adc10" / "tt" / "char" / "params.txt"
-    read_text(params)
+    delay = sample_delay(params)
     frequency, amplitude = [], []
     for signal_bin in SWEEP_BINS:
         print(f"model over {SWEEP_POINTS} points at bin {signal_bin}")
         codes, stimulus = run_model(model, params, work / "sweep", SWEEP_POINTS, signal_bin, -0.5)
-        frequency.append((stimulus["fin_hz"], analyse_model(codes, stimulus, -0.5)))
+        frequency.append((stimulus["fin_hz"], analyse_model(codes, stimulus, -0.5, delay)))
     for dbfs in SWEEP_DBFS:
         print(f"model over {SWEEP_POINTS} points at {dbfs:g} dBFS")
         codes, stimulus = run_model(model, params, work / "sweep", SWEEP_POINTS, 417, dbfs)
-        amplitude.append((dbfs, analyse_model(codes, stimulus, dbfs)))
+        amplitude.append((dbfs, analyse_model(codes, stimulus, dbfs, delay)))
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), dpi=100)
     axes[0].plot([f / 1e6 for f, _ in frequency], [r["sndr_db"] for _, r in frequency], marker="o", label="SNDR")
@@ -465,17 +473,26 @@ def model_sweeps(build, model, out, work, run):
     return frequency, amplitude
 
 
-def analyse_model(codes, stimulus, dbfs):
-    # The model samples at the nominal instant. Below -0.5 dBFS the window opens by
-    # 5 degrees of the input, because a -40 dBFS sine spans three codes and its
-    # fundamental moves.
+def sample_delay(params):
+    """The model's sampling delay from a characterisation's parameter file."""
+    for line in read_text(params).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "sample_delay_s":
+            return float(words[1])
+    raise InputError(f"{params} gives no sample_delay_s")
+
+
+def analyse_model(codes, stimulus, dbfs, delay):
+    # The model samples delay after the nominal instant, so the window is centred
+    # there. Below -0.5 dBFS it opens by 5 degrees of the input, because a -40 dBFS
+    # sine spans three codes and its fundamental moves.
     half_width = MODEL_WINDOW_S
     if dbfs < -0.5:
         half_width += 5.0 / (360.0 * stimulus["fin_hz"])
     try:
         return spectrum.analyse(codes, int(stimulus["signal_bin"]), int(stimulus["samples"]), dbfs,
-                                adc_post.expected_phase(stimulus), stimulus["fs_hz"], (-half_width, half_width),
-                                tolerance_db=1.5)
+                                adc_post.expected_phase(stimulus), stimulus["fs_hz"],
+                                (delay - half_width, delay + half_width), tolerance_db=1.5)
     except spectrum.RecordError as error:
         raise InputError(f"model record at bin {stimulus['signal_bin']}, {dbfs:g} dBFS: {error}") from None
 

@@ -28,7 +28,7 @@ def expected_names():
             names.append(f"mdac{stage}_cf_{side}")
     for stage in (1, 2):
         names += [f"amp_gain_mdac{stage}", f"amp_fc_mdac{stage}_hz", f"amp_slew_mdac{stage}_vps"]
-    names += ["amp_cin_f", "ref_span_v", "vcm_v"]
+    names += ["amp_cin_f", "ref_span_v", "vcm_v", "mdac1_offset_v", "mdac2_offset_v", "sample_delay_s"]
     for flash, count, _ in FLASHES:
         names += [f"{flash}_th_{index}" for index in range(1, count + 1)]
     return names
@@ -103,6 +103,9 @@ def rows(column):
     cells.append(("feedback capacitor, mean of 4", f"{mean(values, '_cf_') * 1e15:.2f} fF"))
     cells.append(("`ref_span_v`", f"{values['ref_span_v']:.5f} V"))
     cells.append(("`vcm_v`", f"{values['vcm_v']:.5f} V"))
+    for stage in (1, 2):
+        cells.append((f"`mdac{stage}_offset_v`", f"{values[f'mdac{stage}_offset_v'] * 1e3:+.2f} mV"))
+    cells.append(("`sample_delay_s`", f"{values['sample_delay_s'] * 1e9:+.3f} ns"))
     for flash, count, scale in FLASHES:
         first, last = values[f"{flash}_th_1"] * 1e3, values[f"{flash}_th_{count}"] * 1e3
         cells.append((f"`{flash}_th_1`, `{flash}_th_{count}`", f"{first:+.1f}, {last:+.1f} mV"))

@@ -11,8 +11,10 @@ Comparator thresholds of the three flashes by bisection
 
 * step control of the threshold ramp
 * Tighter charge or order settings stopped the ramp on "timestep too small" at node
-* vrefp at its first decisions (threshold ramp note).
-.option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 maxord=2
+* vrefp at its first decisions (threshold ramp note). trtol = 1 keeps the step short
+* where a comparator decides from a small overdrive: without it a mismatch draw
+* stopped at the eighth trial (threshold bisection time-step note).
+.option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 maxord=2 trtol=1
 
 * search windows and trials
 * The window centres take the ladder's span at rest, 1.27% short of 1.2 V (20 ohm

@@ -20,7 +20,7 @@ One two-stage amplifier serves both MDACs on alternate phases. Each MDAC has its
 
 ## Results
 
-Every figure below comes from the CI run of commit 06b3984 (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
+Every figure below comes from the CI run of commit 56ee6f1 (`.ci/run` on a clean clone with an empty HOME), unless the row says otherwise. That run met every row but failed one planted fault, which did not run: a mismatch draw of the flash3_preamp_min fault stopped in the threshold bisection on a time step too small (threshold bisection time-step note), mended in the commit after it. The source column says what was simulated. "Extracted amp" means the amp from its drawn layout (Magic's extraction, capacitance only, parallel fingers merged) and every other block from its schematic. "Schematic" means every block from its schematic. "Model" means the real-number model with parameters from a characterisation of the extracted amp and schematic blocks at the same corner. Where the specification asks for corners, the figure is the worst over tt, ss_cold and ff_hot. signoff's own table labels every row "met on the schematic", because the configuration is of kind models, while its notes name every cell that was not taken from a layout.
 
 | Row | Limit | Figure | Source | Met |
 |---|---|---|---|---|
@@ -45,19 +45,24 @@ Every figure below comes from the CI run of commit 06b3984 (`.ci/run` on a clean
 | vocm_flash3_2p5 (project row) | within ±15 mV | -6.29 to +7.97 mV (both at ff_hot), every FLASH3 decision at 2.5 MS/s | extracted amp | yes |
 | vocm_flash3_switch (project row) | within ±15 mV | -6.81 mV at ff_hot, at FLASH3's decision 2 us after each range change | extracted amp | yes |
 | vocm_flash3_amp (project row) | within ±15 mV | +0.04 to +0.46 mV, amp bench operating point, both ranges | extracted amp | yes |
-| model_agreement | at most 1.5 dB | 0.752 dB at tt (0.097 at ss_cold, 0.643 at ff_hot); the goal of 0.5 dB is missed at tt and ff_hot | model against extracted amp | yes |
-| model_sndr_4096 (stretch) | at least 47 dB | 49.37 dB (ss_cold, 3 mismatch draws at each of ss_cold and ff_hot) | model | yes |
-| model_sfdr_4096 (stretch) | at least 60 dB | 66.42 dB (ff_hot) | model | yes |
-| model_dnl (project row) | at most 0.5 LSB | 0.047 LSB (ss_cold), no missing code | model, 65,536 points | yes |
+| model_agreement | at most 1.5 dB | 0.093 dB at ff_hot (0.004 at tt, 0.042 at ss_cold), within the goal of 0.5 dB | model against extracted amp | yes |
+| model_agreement_2p5 (project row) | at most 1.5 dB | 0.327 dB at tt (0.118 at ss_cold, 0.223 at ff_hot), within the goal of 0.5 dB | model against extracted amp | yes |
+| code_diff_max, code_diff_max_2p5 (project rows) | at most 1 LSB | 1 LSB at every corner in both ranges (the ideal quantiser's 2 LSB) | model against extracted amp | yes |
+| code_diff_share (project row) | at most 0.5 | 0.064 at ff_hot (5 of 128 samples against the ideal quantiser's 78; 3 of 69 at tt, 5 of 86 at ss_cold) | model against extracted amp | yes |
+| code_diff_share_2p5 (project row) | at most 0.5 | 0.136 at ss_cold (12 of 128 against 88; 3 of 72 at tt, 2 of 71 at ff_hot) | model against extracted amp | yes |
+| thresholds_at_edge, thresholds_at_edge_2p5 (project rows) | at most 0 | 0 at every corner in both ranges, each threshold resolved to 0.63 mV | characterisation | yes |
+| model_sndr_4096 (stretch) | at least 47 dB | 49.41 dB (ff_hot, 3 mismatch draws at each of ss_cold and ff_hot) | model | yes |
+| model_sfdr_4096 (stretch) | at least 60 dB | 67.25 dB (ff_hot) | model | yes |
+| model_dnl (project row) | at most 0.5 LSB | 0.105 LSB (ff_hot), no missing code; against 0.047 LSB in the CI run of 06b3984, whose thresholds came from the 20 mV ramp | model, 65,536 points | yes |
 | logic_bench | 0 failures | 0 of 31,744 vectors | model and RTL, Verilator | yes |
 | logic_reset | 0 unknown bits | 0 | RTL, Icarus | yes |
 | logic_slack | at least 0 ns | 0.121 ns (hold, fast); setup 36.98 ns (slow) | routed netlist, OpenSTA in the stock flow | yes |
 | logic_routing | 0 violations | 0 | routed layout | yes |
 | amp_open_loop_gain (`signoff/amp.toml`) | at least 66 dB | 94.76 dB at ff_hot | extracted amp | yes |
 
-Every planted fault failed its row in that CI run: startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), flash3_preamp_min (model_dnl, up to 0.92 LSB, 5 of its 6 mismatch draws over 0.5 LSB, through the thresholds that the model takes from the slow ramp), logic_align (logic_bench, 9793 failures), and amp_layout_via (LVS of `signoff/amp.toml`).
+In that CI run the planted faults startup_open (bias_startup, 1000 us), comparator_min_pair (comp_offset, 70.1 mV), logic_align (logic_bench, 9793 failures) and amp_layout_via (LVS of `signoff/amp.toml`) failed their rows. flash3_preamp_min (model_dnl) did not run, as said above. The fault mdac2_cf_short (MDAC2's feedback one unit short in the converter run only, `make model-fault`, outside CI) failed code_diff_max (4 LSB) and code_diff_share (1.036) at tt on commit 56ee6f1, while its transistor SNDR fell to 32.2 dB and the model, characterised on the product, gave 50.5 dB (model code agreement note).
 
-Every part of the 8-bit specification is built, and every row is met. Two items stand in `signoff/pending`: the simulation budget of a CI pass, which this run misses (below, under Run time), and the 10-bit version, which is not built yet. The datasheet (`doc/datasheet.md`) is generated from this CI run. Every converter run also prints its aperture delay: -0.95 to -1.54 ns at 10 MS/s and -0.99 to -1.50 ns at 2.5 MS/s (the input is sampled early), inside the spectrum check's window of -4 to +2 ns.
+Every part of the 8-bit specification is built, and every row is met. Two items stand in `signoff/pending`: the simulation budget of a CI pass, which this run misses (below, under Run time), and the 10-bit version, which is not built yet. The datasheet (`doc/datasheet.md`) is generated from this CI run. Every converter run also prints its aperture delay: -0.95 to -1.54 ns at 10 MS/s and -0.99 to -1.50 ns at 2.5 MS/s (the input is sampled early), inside the spectrum check's window of -4 to +2 ns. The model now samples at the delay that the clocked characterisation finds (-0.96 to -1.52 ns).
 
 ![spectrum at 10 MS/s, tt](doc/adc10_spectrum_tt.png)
 
@@ -67,7 +72,7 @@ The output common mode is held at FLASH3's decisions, which have no redundancy b
 
 ### Model
 
-The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) holds both MDACs with their per-unit capacitors, finite gain, one-pole settling and slew, the 29 thresholds and the on-chip reference span, and it runs `rtl/gavra_correct.sv` itself under Verilator. The adc10 bench is a command (`tb/converter.py`): it runs the transistor converter, replays `rtl/gavra_correct.sv` in Icarus on the 31 recorded logic inputs (`tb/replay.py`), characterises the blocks at the same corner (`tb/char/`), runs the model on the transistor run's stimulus and prints both SNDRs and their difference. Each parameter is printed in the run's log with its name, unit and corner. model_mc (`tb/model_mc.py`) repeats the characterisation with mismatch drawn and runs the model over 4096 points for its spectrum and over 65,536 points for code density.
+The real-number model (`model/gavra_model.sv`, user guide in `doc/model.md`) holds both MDACs with their per-unit capacitors, finite gain, one-pole settling and slew, each stage's offset, MDAC1's sampling delay, the 29 thresholds and the on-chip reference span, and it runs `rtl/gavra_correct.sv` itself under Verilator. The adc10 and adc2p5 benches are commands (`tb/converter.py`): each runs the transistor converter in its range, replays `rtl/gavra_correct.sv` in Icarus on the 31 recorded logic inputs (`tb/replay.py`), characterises the blocks at the same corner and range (`tb/char/`, adc2p5 at lp = 1 with the 2.5 MS/s clocks), runs the model on the transistor run's stimulus, and compares the model's codes with the transistor codes sample by sample, with an ideal 8-bit quantiser on the on-chip span beside them. The characterisation bisects all 29 thresholds to 0.63 mV and clocks the converter core through sloped inputs for the stage offsets and the sampling delay (model code agreement note). Each parameter is printed in the run's log with its name, unit and corner. model_mc (`tb/model_mc.py`) repeats the characterisation with mismatch drawn, without the clocked core, and runs the model over 4096 points for its spectrum and over 65,536 points for code density, both against the characterised span and VCM.
 
 ### Correction logic
 
@@ -152,14 +157,15 @@ The two commands that you need most:
 
 | Command | What it does |
 |---|---|
-| `make adc10` | runs the whole converter at 10 MS/s at the typical corner, with its characterisation and the model, prints the SNDR of both and writes `build/adc10_spectrum.png` |
+| `make adc10` | runs the whole converter at 10 MS/s at the typical corner, with its characterisation and the model, prints the SNDR of both and the code-by-code comparison, and writes `build/adc10_spectrum.png` |
 | `make test` | builds everything, runs the unit tests, `signoff run signoff/amp.toml` and `signoff run signoff/gavra.toml`, and prints the pending list and the simulation time; this is what `.ci/run` calls |
 
 The others:
 
 | Command | What it does |
 |---|---|
-| `make adc2p5` | the whole converter at 2.5 MS/s at the typical corner |
+| `make adc2p5` | the same at 2.5 MS/s, characterised at lp = 1 |
+| `make model-fault` | the planted fault `mdac2_cf_short` (MDAC2's feedback capacitor one unit short in the converter run only) on adc10 at tt in a patched copy under `build/fault/`, outside CI; it says whether a code_diff row caught it |
 | `make adc10-cosim` | the tt run at 10 MS/s with the logic co-simulated in d_cosim, whose codes must equal the replay's on the same run, outside CI (`tb/records.toml`) |
 | `make model`, `make logic` | build the model, and the logic bench and reset test, under `build/` |
 | `make layout` | draws the amp with Magic into `build/layout/amp.gds` |
@@ -172,30 +178,32 @@ The others:
 
 ### Run time
 
-One whole-converter run takes one core. The budget of a CI pass is 200 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Three CI runs gave, the first two with the same benches:
+One whole-converter run takes one core. The budget of a CI pass is 200 core-minutes of simulation, what fits 30 minutes on 8 cores. The figure is the sum of the times of every run folder, each from the creation of its log to its end; a planted fault's own sign-off run, which only waits for the simulations below it, is not counted a second time (`make test` prints the sum at the end, from `scripts/run_minutes.py`). Four CI runs gave, the first two with the same benches:
 
-| Part | Runs | c173601 | b20df34 | 06b3984 |
-|---|---|---|---|---|
-| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 | 72.0 | 76.3 |
-| adc2p5 (3 corners) | 3 | 61.6 | 67.6 | 71.3 |
-| mdac_gain (20 samples, tt) | 20 | 17.5 | 18.4 | 31.7 |
-| amp (3 corners, both ranges) | 6 | 17.2 | 18.6 | 20.6 |
-| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 | 18.1 | 19.1 |
-| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 | 17.8 | 22.7 |
-| comp_offset (30 samples, tt) | 30 | 8.4 | 10.8 | 10.9 |
-| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 | 9.0 | 9.4 |
-| range_switch (3 corners) | 3 | 6.0 | 8.4 | 13.0 |
-| ratio_match (30 samples, tt) | 30 | 1.6 | 1.8 | 1.9 |
-| flow (OpenROAD stock flow) | 1 | 1.4 | 1.5 | 1.6 |
-| startup and its startup_open fault | 12 | 1.2 | 1.3 | 1.4 |
-| logic and its logic_align fault | 2 | 0.0 | 0.0 | 0.0 |
-| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 | 0.9 | 0.8 |
-| **Total** | 156 | **219.5** | **246.1** | **280.6** |
-| `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min | 44.4 min |
+| Part | Runs | c173601 | b20df34 | 06b3984 | 56ee6f1 |
+|---|---|---|---|---|---|
+| adc10 (3 corners: converter, characterisation, model) | 3 | 65.0 | 72.0 | 76.3 | 148.1 |
+| adc2p5 (3 corners; from 56ee6f1 with its characterisation and model) | 3 | 61.6 | 67.6 | 71.3 | 155.3 |
+| mdac_gain (20 samples, tt) | 20 | 17.5 | 18.4 | 31.7 | 55.6 |
+| amp (3 corners, both ranges) | 6 | 17.2 | 18.6 | 20.6 | 44.1 |
+| flash3_preamp_min fault (model_mc, 3 samples at ss_cold and ff_hot) | 6 | 15.2 | 18.1 | 19.1 | 17.6 |
+| model_mc (3 samples at ss_cold and ff_hot) | 6 | 15.2 | 17.8 | 22.7 | 20.6 |
+| comp_offset (30 samples, tt) | 30 | 8.4 | 10.8 | 10.9 | 13.7 |
+| comparator_min_pair fault (comp_offset, 30 samples) | 30 | 8.3 | 9.0 | 9.4 | 12.1 |
+| range_switch (3 corners) | 3 | 6.0 | 8.4 | 13.0 | 16.0 |
+| ratio_match (30 samples, tt) | 30 | 1.6 | 1.8 | 1.9 | 2.6 |
+| flow (OpenROAD stock flow) | 1 | 1.4 | 1.5 | 1.6 | 2.1 |
+| startup and its startup_open fault | 12 | 1.2 | 1.3 | 1.4 | 1.6 |
+| logic and its logic_align fault | 2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| amp_open_loop and the amp_layout_via fault (`signoff/amp.toml`) | 4 | 0.9 | 0.9 | 0.8 | 1.4 |
+| **Total** | 156 | **219.5** | **246.1** | **280.6** | **490.9** |
+| `.ci/run`, wall clock on 8 cores | | 34.6 min | 39.2 min | 44.4 min | 70 min |
 
 The times are wall-clock minutes of each run with eight runs sharing the eight cores. After c173601, commit b20df34 changed only the Python runner of the command benches, tests and documents; its codes and figures are the same, and its parts took up to 40 % longer, the whole-converter runs about 10 %: the sum moves with the load of the machine by more than the budget's margin. Counted the older way, from each run's command file and with the faults' own runs included, c173601 took 231.9. Every run is over the 200, so the budget stands in `signoff/pending`. The 10-bit version is not built, so it has no figure against its 60 minutes yet.
 
-In 06b3984 the converter runs replay the correction logic on their recorded decisions instead of co-simulating it, which removed the bridges' events, but the step control that lets them run through without those events (trtol 1, repeating PWL phases, latches started decided, converter time step note) takes back more than the events cost: 147.6 core-minutes for the six runs against 126.6 and 139.6. mdac_gain and range_switch run on the same step control now, after one sample of mdac_gain and two crossings of range_switch stopped on a time step too small with the old pulse phases. Every cut and trial is recorded in the converter run-time note under `doc/notes/`. `minutes` on adc10 is 41, a little over twice the 19.5 min of a tt run of the command with two runs on the machine, on adc2p5 39, and on model_mc 8, twice the 3.6 min of one sample.
+In 56ee6f1 the adc2p5 bench characterises and runs the model as adc10 does, and both run the clocked core (about 3 min) and the threshold bisection. Its sum, 490.9 core-minutes in 70 min, is not comparable with the others on its own: `make model-fault` ran a seventh converter run beside it, and every part took longer, the parts that did not change too (mdac_gain 55.6 against 31.7, the amp bench 44.1 against 20.6), with nine to eleven simulations on the eight cores for most of the run. An adc10 or adc2p5 run, converter and characterisation together, took about 50 min against about 25 before.
+
+In 06b3984 the converter runs replay the correction logic on their recorded decisions instead of co-simulating it, which removed the bridges' events, but the step control that lets them run through without those events (trtol 1, repeating PWL phases, latches started decided, converter time step note) takes back more than the events cost: 147.6 core-minutes for the six runs against 126.6 and 139.6. mdac_gain and range_switch run on the same step control now, after one sample of mdac_gain and two crossings of range_switch stopped on a time step too small with the old pulse phases. Every cut and trial is recorded in the converter run-time note under `doc/notes/`. `minutes` on adc10 and adc2p5 is 70, about twice the 36 min of a tt converter run with more simulations than cores plus 6 min of characterisation, and on model_mc 8, twice the 3.6 min of one sample.
 
 ## Documents
 

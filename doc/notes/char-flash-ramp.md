@@ -41,6 +41,8 @@ The ramp and the kept deck ran side by side for their times, 154.9 s and 96.1 s 
 
 In the kept deck a trial follows the comparator's previous trial instead of an opposite decision. Against the deck with opposite decisions at tt, 17 of the 29 thresholds fell in the same 1.25 mV interval and the other 12 in the next one. Each of those 12 shared a boundary level, within 0.01 mV, that one deck saw fire and the other not, so the comparators' memory of their previous decision moves a threshold by less than one step.
 
+Since then the deck runs with trtol = 1, after one mismatch draw stopped in its eighth trial (threshold bisection time-step note). That doubled its time at tt (171 s against 83 s, side by side with two other simulations), so the bisection now takes longer than the ramp did.
+
 ## Bisection against the ramp
 
 Both decks ran at tt and at ss_cold at 10 MS/s, without mismatch. The ramp gives each threshold as the mean of the input at its last low and first high decision, 20 mV apart. Every interval of the bisection lay inside the ramp's interval or touched one of its ends:

@@ -1,10 +1,10 @@
 # Block characterisation for the model
 
-The model takes its parameters from `tb/char/characterise.py`, which runs three short decks at one corner and in one conversion range, and writes `params.txt`. The capacitors come from an AC deck of both MDACs, the shared amplifier's gain, loop crossover, slew rate and input capacitance from the amp bench's two copies, and the 29 comparator thresholds, the reference span and VCM from a deck that bisects every threshold at once.
+The model takes its parameters from `tb/char/characterise.py`, which runs three short decks at one corner and in one conversion range, and with `--clocked` a fourth, and writes `params.txt`. The capacitors come from an AC deck of both MDACs, the shared amplifier's gain, loop crossover, slew rate and input capacitance from the amp bench's two copies, the 29 comparator thresholds, the reference span and VCM from a deck that bisects every threshold at once, and each stage's offset and MDAC1's sampling delay from the converter core clocked through sloped inputs.
 
 ## Running it
 
-The command benches run it as `characterise.py FOLDER` (adc10 through `tb/converter.py`, model_mc through `tb/model_mc.py`), with the sign-off environment set: `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`, `SIGNOFF_VDD` and `PDK_ROOT`. Without FOLDER it works in `$SIGNOFF_DIR`. The bench's `cell` list must hold bias, amp, cmfb, mdac, comparator, preamp, ladder and shift_down. Each deck is completed with a `.param` line for the range and `.include` lines for the header and the cell netlist, and ngspice runs it in the folder with its own `.spiceinit` (one thread, the kit's OSDI models from `$PDK_ROOT`).
+The command benches run it as `characterise.py FOLDER --range RANGE --clocked` (adc10 and adc2p5 through `tb/converter.py`) and `characterise.py FOLDER` (model_mc through `tb/model_mc.py`, which writes the three parameters of the clocked core as 0 and says so in a note), with the sign-off environment set: `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_CORNER`, `SIGNOFF_VDD` and `PDK_ROOT`. Without FOLDER it works in `$SIGNOFF_DIR`. The bench's `cell` list must hold bias, amp, cmfb, mdac, comparator, preamp, ladder and shift_down. Each deck is completed with a `.param` line for the range and `.include` lines for the header and the cell netlist, and ngspice runs it in the folder with its own `.spiceinit` (one thread, the kit's OSDI models from `$PDK_ROOT`).
 
 `--range` selects the conversion range:
 
@@ -30,6 +30,7 @@ With samples, signoff's header selects the kit's mismatch libraries and sets the
 | `mdac_caps.sp` | both MDACs with every switch open, each bottom plate driven by a 1 MHz source, each top plate held by an ammeter | `mdac*_cs_*`, `mdac*_cf_*` |
 | `amp_loop.sp` | the amp bench's two copies (bias, amp, cmfb, both MDACs, FLASH2 and FLASH3, one ladder) at the range's lp | `amp_gain_*`, `amp_fc_*`, `amp_slew_*`, `amp_cin_f` |
 | `flash_bisect.sp` | the 29 comparators (FLASH3 with its preamplifiers) on one ladder, the clock inverters of the flashes, a level shifter on every decision, clocked by `tb/sources.spice` and `tb/phases.spice` at the range's rate | `flash*_th_*`, `ref_span_v`, `vcm_v` |
+| `core_clocked.sp` (`--clocked`) | the converter core with the converter bench's sources, decision loads, step control and start (`tb/core_bench.spice`), over 11 clock periods of the range | `mdac1_offset_v`, `mdac2_offset_v`, `sample_delay_s` |
 
 The capacitor deck is the same in both ranges.
 
@@ -37,7 +38,11 @@ The capacitor deck is the same in both ranges.
 
 The open-loop gain is output over gate voltage at 1 Hz. The crossover is that of the loop gain T, from a voltage and a current injection at the active pair's gates, so it holds each MDAC's feedback factor. The input capacitance is the differential current into the active gates over their voltage at 1 MHz with the loop closed, and the larger of the two pairs is given. The slew rate is the largest slope of the differential output after one DAC unit is switched (1.2 V differential), the slower of the two edges, with the CMFB clocks held. Each edge is given 30 ns at lp = 0 and 120 ns at lp = 1. At tt and lp = 1 the output settled to within 0.1% of its 1.18 V step 47 ns (MDAC1) and 68 ns (MDAC2) after each edge, where 30 ns would have cut the edge short.
 
-Every comparator has its own input, driven through 200 ohm a side. It makes one trial decision a clock period, eight in all, the first at the centre of a ±160 mV window around its ideal threshold for the ladder's span at rest (1.1848 V). After each decision the trial level moves against the decision by half the previous step, from 80 mV down to 1.25 mV, while the flash evaluates, and it is applied while the flash resets, so that the input holds still through every decision. The script reads each trial's input on the source side of the 200 ohm and its decision 20 ns after the clock edge, at the instants of the range's period. The threshold is the middle of the interval between the highest input that did not fire and the lowest one that fired, and the resolution is half that interval, 0.63 mV. A comparator that does not change its decision within its window is given the window's edge and a note in the log, and the command benches count such thresholds as `thresholds_at_edge`, so that the model's error there is a lower bound. The window measures a comparator whose offset is several times the designed one, as the FLASH3 fault draws. The reference span and VCM are averages at the reference nodes after the first period, with the ladder as their load. The threshold ramp note compares the bisection with the ramp that it replaced.
+Every comparator has its own input, driven through 200 ohm a side. It makes one trial decision a clock period, eight in all, the first at the centre of a ±160 mV window around its ideal threshold for the ladder's span at rest (1.1848 V). After each decision the trial level moves against the decision by half the previous step, from 80 mV down to 1.25 mV, while the flash evaluates, and it is applied while the flash resets, so that the input holds still through every decision. The script reads each trial's input on the source side of the 200 ohm and its decision 20 ns after the clock edge, at the instants of the range's period. The threshold is the middle of the interval between the highest input that did not fire and the lowest one that fired, and the resolution is half that interval, 0.63 mV. A comparator that does not change its decision within its window is given the window's edge and a note in the log, and the command benches count such thresholds as `thresholds_at_edge`, so that the model's error there is a lower bound. The window measures a comparator whose offset is several times the designed one, as the FLASH3 fault draws. The reference span and VCM are averages at the reference nodes after the first period, with the ladder as their load.
+
+The clocked core's input holds still through two periods, then passes through four levels, each once with a rising and once with a falling slope of 7.2 V/us through MDAC1's sampling instant. The amplifier output is read where MDAC2 samples it and where FLASH3 decides, and compared with the charge equation of the model's guide on the capacitors and gain found before. The mean of the two slopes gives each stage's offset, their difference the sampling delay (model code agreement note). Each level's figures are printed as `clocked core, level ...` lines.
+
+The threshold ramp note compares the bisection with the ramp that it replaced.
 
 ## Output
 
@@ -66,6 +71,8 @@ The script exits non-zero when a run fails, when a value is missing or unparsed,
 | sampling unit | 65 to 85 fF |
 | feedback capacitor | 130 to 170 fF |
 | threshold | within its search window |
+| stage offset | within ±50 mV, and every residue within 100 mV of the charge equation |
+| sampling delay | within ±5 ns |
 
 ## Results
 
