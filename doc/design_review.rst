@@ -196,7 +196,7 @@ The plan was reviewed against the specification before design work started, by r
      - model_agreement compared two SNDRs over 128 samples. The model's codes equalled those of an ideal quantiser on the on-chip reference span in every sample at every corner, while the transistor codes differed from it in 67 to 89 samples of 128 by up to 2 codes, and a 2% MDAC1 gain error in the model moved its SNDR by only 1.44 dB. The row could not tell the characterised model from an ideal one.
      - serious
      - The model takes each MDAC's offset in the clocked circuit and MDAC1's sampling delay from a clocked characterisation of the core at the same corner and range (model code agreement note). The codes are compared sample by sample, with the same figures for an ideal quantiser beside them.
-     - project rows ``code_diff_max``, ``code_diff_max_2p5`` (at most 1 LSB), ``code_diff_share``, ``code_diff_share_2p5`` (at most half of the ideal quantiser's count) at every corner; the planted fault ``mdac2_cf_short`` (``make model-fault``, outside CI)
+     - project rows ``code_diff_max``, ``code_diff_max_2p5`` (at most 1 LSB), ``code_diff_share``, ``code_diff_share_2p5`` (at most half of the ideal quantiser's count) at every corner; the planted fault ``mdac2_cf_short`` (``make model-fault``, outside CI, caught at tt on commit 56ee6f1: code_diff_max 4 LSB, code_diff_share 1.036)
    * - 38
      - Every model test ran with ideal parameters, so the finite-gain, settling and slew terms could be wrong by any factor and every test would pass.
      - serious
@@ -205,7 +205,7 @@ The plan was reviewed against the specification before design work started, by r
    * - 39
      - The slow-ramp threshold characterisation stepped by 20 mV (±10 mV resolution) against a FLASH3 sigma of 4.8 mV, so model_dnl and the model's FLASH3 offsets mostly showed the grid. thresholds_at_edge had no row.
      - serious
-     - All 29 thresholds are bisected at once from ±160 mV around their nominal value, and the characterisation prints each resolution and the largest (``threshold_resolution_mv``, 0.63 mV).
+     - All 29 thresholds are bisected at once from ±160 mV around their nominal value, and the characterisation prints each resolution and the largest (``threshold_resolution_mv``, 0.63 mV in every run of the CI run of commit 56ee6f1).
      - characterisation log, project rows ``thresholds_at_edge`` and ``thresholds_at_edge_2p5`` (at most 0)
    * - 40
      - The specification asks for the amplifier's gain, bandwidth and slew for each range, and the model held only the 10 MS/s range. model_mc used a fixed reference span and VCM.

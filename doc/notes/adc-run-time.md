@@ -166,3 +166,9 @@ So the replay did not cut the sum: without the bridges' events the runs need trt
 A cut tried and not kept: mdac_gain with three cycles at each level instead of four (copy of 06b3984, `signoff sim signoff/gavra.toml mdac_gain --corner tt`, other runs on the machine). The mean and 3 sigma moved from -0.262 / +0.290 % to -0.306 / +0.247 %, a shift of the mean of 0.043 %, so the residue after three cycles is not the settled one; the bench keeps four.
 
 Levers not yet tried: a shorter step only around the comparators' decisions (breakpoints from a source that the circuit does not see) with trtol 3 elsewhere, and fewer runs sharing the cores at once.
+
+## Ninth trial: the model in both ranges
+
+The model's agreement became a code-by-code check in both ranges (model code agreement note), which adds to every converter bench: adc2p5 now characterises at lp = 1 and runs the model as adc10 does, both run the clocked core (11 periods of the converter core, about 165 s at tt when run alone), and the thresholds are bisected with trtol 1 (171 s against 83 s for the bisection without it, threshold bisection time-step note). model_mc leaves the clocked core out.
+
+The CI run of commit 56ee6f1, with `make model-fault` (one more whole-converter run) on the machine beside it and the bisection still without trtol 1, took 70 min and 490.9 core-minutes. Every part took longer than in the run of 06b3984, the unchanged ones too (mdac_gain 55.6 against 31.7, the amp bench 44.1 against 20.6), so the load of the machine, with nine to eleven simulations on eight cores for most of the run, moved the sum by more than the change did. The figure of the next pass, with nothing else on the machine, is the one to compare.
