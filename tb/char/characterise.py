@@ -318,8 +318,11 @@ def main(argv):
     # SFDR, DNL and INL, which a fixed offset or sampling delay does not move.
     if args.clocked:
         conversion = setting.conversion
-        found, report = core_clocked.run(folder, conversion["fs"], conversion["lp"], setting.found,
-                                         lambda name: run_deck(name, folder, env, conversion))
+        try:
+            found, report = core_clocked.run(folder, conversion["fs"], conversion["lp"], setting.found,
+                                             lambda name: run_deck(name, folder, env, conversion))
+        except core_clocked.ClockedError as error:
+            fail(f"core_clocked: {error}")
         for line in report:
             print(line, flush=True)
         deck = "core_clocked"
